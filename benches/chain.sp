@@ -1,0 +1,51 @@
+Sumstack chain: -60 dBm at 2.44 GHz down-converted to a 10 MHz IF
+.include ../spice/rx_frontend.sp
+.include ../benches/lo_driver.sp
+
+.param ripple_vpp=0
+.param flo=2.43e9 frf=2.44e9
+* 632 uV peak EMF is -60 dBm available, 316 uV at a matched rf_in
+.param vrf=632.5u
+
+* supplies, with the square ripple on the IP's rail alone
+vdd vdd 0 pulse({vdd-ripple_vpp/2} {vdd+ripple_vpp/2} 0 0.5n 0.5n 9.5n 20n)
+vddlo vddlo 0 {vdd}
+
+xdut vdd 0 rf_in lo_ip lo_qp lo_in lo_qn if_ip if_in if_qp if_qn vdd 0 0 rx_frontend
+xlo vddlo 0 lo_ip lo_qp lo_in lo_qn lo_driver flo={flo}
+
+* source and pad
+vrf source 0 dc 0 sin(0 {vrf} {frf})
+rsource source rf_in 50
+xpad rf_in 0 cparasitic c=150f
+
+* next-stage loads
+cl_ip if_ip 0 1p
+cl_in if_in 0 1p
+cl_qp if_qp 0 1p
+cl_qn if_qn 0 1p
+
+* peak switch gate voltages, against node x and against the bulk at vss
+bgs gs_peak 0 v=max(max(v(lo_ip), v(lo_qp)), max(v(lo_in), v(lo_qn))) - v(xdut.x)
+bgb gb_peak 0 v=max(max(v(lo_ip), v(lo_qp)), max(v(lo_in), v(lo_qn)))
+
+.save v(rf_in) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(gs_peak) v(gb_peak)
+.save l.xdut.xls.l1#branch @n.xdut.xrep.xlna.nsg13_lv_nmos[ids]
+.tran 10p 150n 49n 10p
+
+.meas tran vgs_sw_max max v(gs_peak) from=50n to=150n
+.meas tran vgb_sw_max max v(gb_peak) from=50n to=150n
+
+* stack current in L_s beside 16 times the replica's LNA current
+.meas tran stack_amps avg i(l.xdut.xls.l1) from=50n to=150n
+.meas tran replica_amps avg @n.xdut.xrep.xlna.nsg13_lv_nmos[ids] from=50n to=150n
+.meas tran i_stack_ma param='1e3 * stack_amps'
+.meas tran i_replica16_ma param='16e3 * replica_amps'
+
+.control
+run
+set wr_singlescale wr_vecnames
+wrdata chain.dat v(rf_in) v(if_ip) v(if_in) v(if_qp) v(if_qn)
+quit
+.endc
+.end

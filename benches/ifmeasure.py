@@ -1,0 +1,262 @@
+#!/usr/bin/env python3
+"""Figures of the Sumstack benches from the tables that their decks write with wrdata."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+SOURCE_OHMS = 50.0
+
+# tones and windows of each deck
+CHAIN = {"file": "chain.dat", "window": (50e-9, 150e-9), "rf": 2.44e9, "if": 10e6, "spurs": (40e6, 50e6, 60e6)}
+COMPRESSION = {"file": "compression.dat", "windows": ((50e-9, 150e-9), (200e-9, 300e-9)), "rf": 2.44e9, "if": 10e6}
+PSRR = {"file": "psrr.dat", "window": (50e-9, 1050e-9), "tones": (1e6, 5e6, 20e6)}
+NOISE = {"states": ("ip", "qp", "in", "qn"), "rf": 2.44e9, "if": 10e6}
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = path.read_text(errors="replace").splitlines()
+    if len(lines) < 2:
+        raise MeasureError(f"{path} holds no data")
+    names = []
+    for name in _header(lines[0].split()):
+        # a complex vector comes as two columns of one name, its real and its imaginary part
+        names.append(name + "#2" if name in names else name)
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise MeasureError(f"{path}: {len(names)} names but rows of another width")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def _header(words):
+    # noise source names of the kit's resistors contain spaces ("nr1_body thermal noise")
+    names = []
+    for word in words:
+        if names and not word.startswith(("onoise_", "inoise_", "v(", "i(", "frequency", "time")) and names[-1].startswith(("onoise_", "inoise_")):
+            names[-1] += " " + word
+        else:
+            names.append(word)
+    return names
+
+
+def column(table, name, path=""):
+    if name not in table:
+        raise MeasureError(f"{path} has no column {name}")
+    return table[name]
+
+
+def tone(time, values, frequency, start, stop):
+    """Complex peak amplitude of one tone over [start, stop], exact for a piecewise-linear waveform.
+
+    A cosine A*cos(2*pi*f*t + phase) gives A*exp(j*phase).
+    """
+    if time[0] > start + 1e-15 or time[-1] < stop - 1e-15:
+        raise MeasureError(f"the data ({time[0]:.4g} to {time[-1]:.4g} s) does not cover the window {start:.4g} to {stop:.4g} s")
+    periods = frequency * (stop - start)
+    if abs(periods - round(periods)) > 1e-6 * max(1.0, periods):
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s holds {periods:.6g} periods of {frequency:.6g} Hz")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    keep = np.diff(t) > 0
+    a, h = t[:-1][keep], np.diff(t)[keep]
+    va, vb = v[:-1][keep], v[1:][keep]
+    omega = 2 * math.pi * frequency
+    theta = omega * h
+    rotation = np.exp(-1j * theta)
+    flat = (1 - rotation) / (1j * omega)
+    ramp = (rotation * (1 + 1j * theta) - 1) / omega**2
+    total = np.sum(np.exp(-1j * omega * a) * (va * flat + (vb - va) / h * ramp))
+    return 2 * total / (stop - start)
+
+
+def decibels(ratio):
+    if not ratio > 0:
+        raise MeasureError("a zero amplitude has no decibel value")
+    return 20 * math.log10(ratio)
+
+
+def worst_signed(values):
+    """The value farthest from zero, with its sign."""
+    return max(values, key=abs)
+
+
+def chain(folder):
+    path = folder / CHAIN["file"]
+    table = read_table(path)
+    time = column(table, "time", path)
+    start, stop = CHAIN["window"]
+    rf = tone(time, column(table, "v(rf_in)", path), CHAIN["rf"], start, stop)
+    paths = {"i": column(table, "v(if_ip)", path) - column(table, "v(if_in)", path),
+             "q": column(table, "v(if_qp)", path) - column(table, "v(if_qn)", path)}
+    wanted = {name: tone(time, wave, CHAIN["if"], start, stop) for name, wave in paths.items()}
+    gains = {name: decibels(abs(value) / abs(rf)) for name, value in wanted.items()}
+    # positive when I and Q lie more than 90 degrees apart, whichever of them leads
+    separation = abs((math.degrees(np.angle(wanted["q"]) - np.angle(wanted["i"])) + 180) % 360 - 180)
+    spurs = [decibels(abs(tone(time, wave, frequency, start, stop)) / abs(wanted[name]))
+             for name, wave in paths.items() for frequency in CHAIN["spurs"]]
+    return {"cg_i_db": gains["i"], "cg_q_db": gains["q"], "cg_min_db": min(gains.values()),
+            "iq_gain_db": gains["i"] - gains["q"], "iq_phase_deg": separation - 90, "spur_dbc": max(spurs)}
+
+
+def compression(folder):
+    path = folder / COMPRESSION["file"]
+    table = read_table(path)
+    time = column(table, "time", path)
+    rf_in = column(table, "v(rf_in)", path)
+    changes = []
+    for wave in (column(table, "v(if_ip)", path) - column(table, "v(if_in)", path),
+                 column(table, "v(if_qp)", path) - column(table, "v(if_qn)", path)):
+        small, large = (decibels(abs(tone(time, wave, COMPRESSION["if"], start, stop)) / abs(tone(time, rf_in, COMPRESSION["rf"], start, stop)))
+                        for start, stop in COMPRESSION["windows"])
+        changes.append(large - small)
+    return {"gain_change_db": worst_signed(changes)}
+
+
+def psrr(folder):
+    path = folder / PSRR["file"]
+    table = read_table(path)
+    time = column(table, "time", path)
+    start, stop = PSRR["window"]
+    supply = column(table, "v(vdd)", path)
+    rejections = []
+    for wave in (column(table, "v(if_ip)", path) - column(table, "v(if_in)", path),
+                 column(table, "v(if_qp)", path) - column(table, "v(if_qn)", path)):
+        for frequency in PSRR["tones"]:
+            ripple = abs(tone(time, supply, frequency, start, stop))
+            if ripple < 1e-6:
+                raise MeasureError(f"no supply ripple at {frequency:.4g} Hz")
+            rejections.append(decibels(ripple / abs(tone(time, wave, frequency, start, stop))))
+    return {"psrr_db": min(rejections)}
+
+
+def read_parts(path):
+    """The deck's source resistor, its temperature in Celsius, and the instance paths of the IF part."""
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    parts = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words:
+            parts[words[0]] = words[1:]
+    if len(parts.get("source", [])) != 1 or len(parts.get("temperature", [])) != 1 or not parts.get("if_part"):
+        raise MeasureError(f"{path} must name one source, one temperature and at least one if_part path")
+    try:
+        kelvin = float(parts["temperature"][0]) + 273.15
+    except ValueError:
+        raise MeasureError(f"{path}: the temperature {parts['temperature'][0]} is not a number") from None
+    return parts["source"][0].lower(), kelvin, [prefix.lower().rstrip(".") + "." for prefix in parts["if_part"]]
+
+
+def device_noise(path, frequency):
+    """Output noise power density of each device at one frequency, checked against the total."""
+    table = read_table(path)
+    scale = column(table, "frequency", path)
+    row = int(np.argmin(abs(scale - frequency)))
+    if abs(scale[row] - frequency) > 1e-6 * frequency:
+        raise MeasureError(f"{path} has no point at {frequency:.6g} Hz")
+    names = [name for name in table if name.startswith("onoise_") and name != "onoise_spectrum"]
+    # a device's total is the name that its own sources extend with "_"
+    devices = [name for name in names if not any(name.startswith(other + "_") for other in names if other != name)]
+    found = {name[len("onoise_"):].lower(): float(table[name][row]) for name in devices}
+    total = float(column(table, "onoise_spectrum", path)[row])
+    if not total > 0 or abs(sum(found.values()) - total) > 0.01 * total:
+        raise MeasureError(f"{path}: the devices' noise does not add up to onoise_spectrum (run with sqrnoise set)")
+    return found
+
+
+def instance_path(device):
+    # kit devices are named like n.xdut.xcore.xm1.nsg13_lv_nmos, the deck's own like rsource
+    return device.split(".", 1)[1] + "." if "." in device else device + "."
+
+
+def noise(folder):
+    source, kelvin, if_part = read_parts(folder / "noise_parts.txt")
+
+    def after_x(device):
+        return instance_path(device).startswith(tuple(if_part))
+
+    factors = []
+    for state in NOISE["states"]:
+        at_rf = device_noise(folder / f"noise_{state}_rf.dat", NOISE["rf"])
+        if source not in at_rf:
+            raise MeasureError(f"noise_{state}_rf.dat has no noise of the source {source}")
+        # the source made its noise at the simulated temperature, the noise figure wants it at 290 K
+        added = sum(power for device, power in at_rf.items() if not after_x(device)) - at_rf[source]
+        rf_factor = 1 + added / (at_rf[source] * T0 / kelvin)
+        at_if = device_noise(folder / f"noise_{state}_if_{state[0]}.dat", NOISE["if"])
+        # a renamed instance must not drop out of the IF part unseen
+        if absent := [prefix for prefix in if_part if not any(instance_path(device).startswith(prefix) for device in at_if)]:
+            raise MeasureError(f"noise_{state}_if_{state[0]}.dat has no noisy device under {' '.join(absent)}")
+        if_noise = sum(power for device, power in at_if.items() if after_x(device))
+        drive = read_table(folder / f"noise_{state}_drive.dat")
+        load = read_table(folder / f"noise_{state}_load.dat")
+        node = f"if_{state}"
+        # RF current in the on TIA per volt of source EMF, from its voltage across the on side's load
+        rf_current = _phasor(drive, node, NOISE["rf"]) / _phasor(drive, "source", NOISE["rf"]) / _phasor(load, node, NOISE["rf"])
+        # a 25 % LO turns an RF current into sqrt(2)/pi of it as differential IF current
+        conversion = math.sqrt(2) / math.pi * abs(rf_current) * abs(_phasor(load, node, NOISE["if"]))
+        source_at_if = 2 * conversion**2 * 4 * BOLTZMANN * T0 * SOURCE_OHMS
+        factors.append(rf_factor + if_noise / source_at_if)
+    return {"nf_dsb_db": 10 * math.log10(max(factors))}
+
+
+def _phasor(table, node, frequency):
+    scale = column(table, "frequency", "an ac table")
+    row = int(np.argmin(abs(scale - frequency)))
+    if abs(scale[row] - frequency) > 1e-6 * frequency:
+        raise MeasureError(f"no ac point at {frequency:.6g} Hz")
+    # wrdata writes a complex vector as its real and imaginary columns under one name
+    real, imaginary = column(table, f"v({node})", "an ac table")[row], column(table, f"v({node})#2", "an ac table")[row]
+    value = complex(real, imaginary)
+    if value == 0:
+        raise MeasureError(f"v({node}) is zero at {frequency:.6g} Hz")
+    return value
+
+
+BENCHES = {"chain": chain, "compression": compression, "psrr": psrr, "noise": noise}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: ifmeasure.py {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"ifmeasure {argv[1]} failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"ifmeasure {argv[1]} failed: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    if argv[1] == "noise":
+        print("nf_dsb_db is an estimate from .noise with the LO held in each of its four states.")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,312 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import ifmeasure  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+SCRIPT = ROOT / "benches" / "ifmeasure.py"
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
+    lines = [" ".join(f"{name:<15}" for name in names)]
+    lines += [" ".join(f"{value: .8e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def uneven_time(start, stop, step=10e-12, seed=3):
+    # a transient's own time points: uneven, at most one step apart
+    generator = np.random.default_rng(seed)
+    steps = step * generator.uniform(0.2, 1.0, int(2 * (stop - start) / step))
+    time = start + np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(time[time < stop], stop)
+
+
+def cosine(time, amplitude, frequency, degrees=0.0):
+    return amplitude * np.cos(2 * math.pi * frequency * time + math.radians(degrees))
+
+
+def run_script(*arguments):
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], capture_output=True, text=True)
+
+
+# single-bin amplitude
+
+def test_tone_amplitude_and_phase_on_uneven_points():
+    time = uneven_time(99e-9, 300e-9)
+    wave = cosine(time, 0.3, 2.44e9, 30) + cosine(time, 0.2, 10e6, -60) + 0.05
+    rf = ifmeasure.tone(time, wave, 2.44e9, 100e-9, 300e-9)
+    intermediate = ifmeasure.tone(time, wave, 10e6, 100e-9, 300e-9)
+    assert abs(rf) == pytest.approx(0.3, rel=3e-3)
+    assert math.degrees(np.angle(rf)) == pytest.approx(30, abs=0.2)
+    assert abs(intermediate) == pytest.approx(0.2, rel=1e-4)
+    assert math.degrees(np.angle(intermediate)) == pytest.approx(-60, abs=0.01)
+
+
+def test_tone_refuses_a_window_outside_the_data():
+    time = uneven_time(150e-9, 300e-9)
+    with pytest.raises(ifmeasure.MeasureError):
+        ifmeasure.tone(time, cosine(time, 1, 10e6), 10e6, 100e-9, 300e-9)
+
+
+def test_tone_refuses_a_window_of_broken_periods():
+    time = uneven_time(99e-9, 300e-9)
+    with pytest.raises(ifmeasure.MeasureError):
+        ifmeasure.tone(time, cosine(time, 1, 10e6), 10e6, 100e-9, 250e-9)
+
+
+# chain
+
+def chain_case(folder, gain_i_db, gain_q_db, q_from_i_degrees, spur_i=None, spur_q=None):
+    time = uneven_time(49e-9, 150e-9)
+    rf = 316e-6
+    amplitude_i, amplitude_q = (rf * 10 ** (gain / 20) for gain in (gain_i_db, gain_q_db))
+    wave_i = cosine(time, amplitude_i, 10e6, 20)
+    wave_q = cosine(time, amplitude_q, 10e6, 20 + q_from_i_degrees)
+    for spur, wave, amplitude in ((spur_i, wave_i, amplitude_i), (spur_q, wave_q, amplitude_q)):
+        if spur:
+            wave += cosine(time, amplitude * 10 ** (spur[1] / 20), spur[0], 45)
+    common = 0.9 + cosine(time, 0.01, 50e6)
+    write_table(folder / "chain.dat", {
+        "time": time, "v(rf_in)": cosine(time, rf, 2.44e9, 10),
+        "v(if_ip)": common + wave_i / 2, "v(if_in)": common - wave_i / 2,
+        "v(if_qp)": common + wave_q / 2, "v(if_qn)": common - wave_q / 2})
+    return ifmeasure.chain(folder)
+
+
+def test_chain_gains_and_quadrature(tmp_path):
+    figures = chain_case(tmp_path, 22.0, 21.0, 93.0, spur_i=(50e6, -30.0), spur_q=(40e6, -25.0))
+    assert figures["cg_i_db"] == pytest.approx(22.0, abs=0.01)
+    assert figures["cg_q_db"] == pytest.approx(21.0, abs=0.01)
+    assert figures["cg_min_db"] == pytest.approx(21.0, abs=0.01)
+    assert figures["iq_gain_db"] == pytest.approx(1.0, abs=0.01)
+    assert figures["iq_phase_deg"] == pytest.approx(3.0, abs=0.02)
+    assert figures["spur_dbc"] == pytest.approx(-25.0, abs=0.05)
+
+
+def test_chain_in_the_other_order(tmp_path):
+    figures = chain_case(tmp_path, 21.0, 22.0, -87.0, spur_i=(60e6, -25.0), spur_q=(50e6, -30.0))
+    assert figures["cg_min_db"] == pytest.approx(21.0, abs=0.01)
+    assert figures["iq_gain_db"] == pytest.approx(-1.0, abs=0.01)
+    assert figures["iq_phase_deg"] == pytest.approx(-3.0, abs=0.02)
+    assert figures["spur_dbc"] == pytest.approx(-25.0, abs=0.05)
+
+
+def test_chain_phase_error_keeps_its_sign_on_either_sideband(tmp_path):
+    assert chain_case(tmp_path, 20, 20, -93.0)["iq_phase_deg"] == pytest.approx(3.0, abs=0.02)
+    assert chain_case(tmp_path, 20, 20, 87.0)["iq_phase_deg"] == pytest.approx(-3.0, abs=0.02)
+
+
+# compression
+
+def compression_case(folder, change_i_db, change_q_db):
+    time = uneven_time(49e-9, 300e-9)
+    small, large = 316e-6, 12.6e-3
+    rf = np.where(time < 150e-9, small, large)
+    gain = 10 ** (21 / 20)
+    wave_i = rf * gain * np.where(time < 150e-9, 1, 10 ** (change_i_db / 20)) * np.cos(2 * math.pi * 10e6 * time)
+    wave_q = rf * gain * np.where(time < 150e-9, 1, 10 ** (change_q_db / 20)) * np.sin(2 * math.pi * 10e6 * time)
+    write_table(folder / "compression.dat", {
+        "time": time, "v(rf_in)": rf * np.sin(2 * math.pi * 2.44e9 * time),
+        "v(if_ip)": 0.9 + wave_i / 2, "v(if_in)": 0.9 - wave_i / 2,
+        "v(if_qp)": 0.9 + wave_q / 2, "v(if_qn)": 0.9 - wave_q / 2})
+    return ifmeasure.compression(folder)["gain_change_db"]
+
+
+@pytest.mark.parametrize("change_i, change_q, expected", [
+    (-0.7, 0.3, -0.7), (0.3, -0.7, -0.7), (0.9, -0.2, 0.9), (-0.2, 0.9, 0.9)])
+def test_compression_keeps_the_worst_signed_change(tmp_path, change_i, change_q, expected):
+    assert compression_case(tmp_path, change_i, change_q) == pytest.approx(expected, abs=0.01)
+
+
+# supply rejection
+
+def psrr_case(folder, rejections):
+    time = uneven_time(49e-9, 1050e-9, step=100e-12)
+    ripple = 5e-3
+    supply = 1.2 + sum(cosine(time, ripple, frequency) for frequency in (1e6, 5e6, 20e6))
+    pairs = []
+    for path in ("i", "q"):
+        wave = sum(cosine(time, ripple * 10 ** (-rejections[(path, frequency)] / 20), frequency, 70)
+                   for frequency in (1e6, 5e6, 20e6))
+        pairs += [0.9 + wave / 2, 0.9 - wave / 2]
+    write_table(folder / "psrr.dat", {"time": time, "v(vdd)": supply, "v(if_ip)": pairs[0], "v(if_in)": pairs[1],
+                                      "v(if_qp)": pairs[2], "v(if_qn)": pairs[3]})
+    return ifmeasure.psrr(folder)["psrr_db"]
+
+
+def test_psrr_takes_the_least_rejection_of_either_path(tmp_path):
+    rejections = {(path, frequency): 50.0 for path in "iq" for frequency in (1e6, 5e6, 20e6)}
+    rejections["q", 5e6] = 38.0
+    rejections["i", 20e6] = 41.0
+    assert psrr_case(tmp_path, rejections) == pytest.approx(38.0, abs=0.05)
+    rejections["q", 5e6], rejections["i", 20e6] = 41.0, 38.0
+    assert psrr_case(tmp_path, rejections) == pytest.approx(38.0, abs=0.05)
+
+
+# noise
+
+PARTS = "source rsource\ntemperature {celsius}\nif_part xdut.xcore.xmix xdut.xcore.xtia\n"
+NOISE_NAMES = {"source": "rsource", "gate": "n.xdut.xcore.xlna.xrg.nr1", "lna": "n.xdut.xcore.xlna.xm1.nsg13_lv_nmos",
+               "switch": "n.xdut.xcore.xmix.xm_{state}.nsg13_lv_nmos", "tia": "n.xdut.xcore.xtia.xm_{state}.nsg13_lv_nmos",
+               "load": "n.xdut.xcore.xtia.xrl_{state}.nr1"}
+SUBSOURCES = {"source": ["thermal", "1overf"], "gate": ["body thermal noise", "body 1/f noise"], "lna": ["idid", "flicker", "flicker"],
+              "switch": ["idid"], "tia": ["idid", "igig"], "load": ["body thermal noise"]}
+
+
+def noise_table(path, frequency, powers, state):
+    columns = [("frequency", frequency), ("frequency", frequency), ("inoise_spectrum", 1e-18)]
+    for part, power in powers.items():
+        name = "onoise_" + NOISE_NAMES[part].format(state=state)
+        columns.append((name, power))
+        # sources that share the device's power, one name repeated as the kit's MOS models write it
+        shares = [1.0] if len(SUBSOURCES[part]) == 1 else [0.75, 0.25] + [0.0] * (len(SUBSOURCES[part]) - 2)
+        columns += [(f"{name}_{subsource}", power * share) for subsource, share in zip(SUBSOURCES[part], shares)]
+    columns.append(("onoise_spectrum", sum(powers.values())))
+    lines = [" ".join(name for name, _ in columns), " ".join(f"{value: .8e}" for _, value in columns)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def ac_table(path, rows):
+    lines = ["frequency " + " ".join(f"{name} {name}" for name in rows[0][1])]
+    for frequency, values in rows:
+        lines.append(f"{frequency: .8e} " + " ".join(f"{value.real: .8e} {value.imag: .8e}" for value in values.values()))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def source_noise_at_if(rf_current_per_volt, load_ohms):
+    conversion = math.sqrt(2) / math.pi * rf_current_per_volt * load_ohms
+    return 2 * conversion**2 * 4 * 1.380649e-23 * 290 * 50
+
+
+def noise_case(folder, factors, gate_noise=0.1e-18, celsius=16.85):
+    """factors: the noise factor of each held state, which the case gives at 290 K."""
+    (folder / "noise_parts.txt").write_text(PARTS.format(celsius=celsius))
+    for state, factor in factors.items():
+        node = f"v(if_{state})"
+        # 0.1 V at the on load of 5 ohm per volt of EMF is 20 mA/V of RF current, and 400 ohm at 10 MHz
+        ac_table(folder / f"noise_{state}_drive.dat", [(10e6, {"v(source)": 1, node: 3 - 1j}), (1.225e9, {"v(source)": 1, node: 0.2j}),
+                                                       (2.44e9, {"v(source)": 1, node: 0.06 + 0.08j})])
+        ac_table(folder / f"noise_{state}_load.dat", [(10e6, {node: 240 - 320j}), (1.225e9, {node: 9 - 9j}), (2.44e9, {node: 3 - 4j})])
+        rf = {"source": 1e-18, "lna": 0.5e-18, "gate": gate_noise, "switch": 0.05e-18, "tia": 0.2e-18, "load": 0.01e-18}
+        rf["lna"] = (factor - 0.4) * rf["source"] - rf["source"] - rf["gate"]
+        noise_table(folder / f"noise_{state}_rf.dat", 2.44e9, rf, state)
+        # the IF part is set to add exactly 0.4 to the noise factor
+        after_x = 0.4 * source_noise_at_if(0.02, 400)
+        intermediate = {"source": 1e-19, "lna": 1e-18, "gate": 1000 * gate_noise, "switch": 0.2 * after_x,
+                        "tia": 0.3 * after_x, "load": 0.5 * after_x}
+        noise_table(folder / f"noise_{state}_if_{state[0]}.dat", 10e6, intermediate, state)
+    return ifmeasure.noise(folder)["nf_dsb_db"]
+
+
+def test_noise_known_answer(tmp_path):
+    factors = {"ip": 2.0, "qp": 2.0, "in": 2.0, "qn": 2.0}
+    assert noise_case(tmp_path, factors) == pytest.approx(10 * math.log10(2.0), abs=0.01)
+
+
+def test_noise_source_is_taken_at_290_kelvin(tmp_path):
+    factors = {"ip": 2.0, "qp": 2.0, "in": 2.0, "qn": 2.0}
+    # the added RF noise, 0.6 of the source's at 85 C, is 0.6 * 358.15 / 290 of it at 290 K
+    expected = 1 + 0.6 * 358.15 / 290 + 0.4
+    assert noise_case(tmp_path, factors, celsius=85) == pytest.approx(10 * math.log10(expected), abs=0.005)
+
+
+@pytest.mark.parametrize("worst", ["ip", "qn"])
+def test_noise_takes_the_worst_state(tmp_path, worst):
+    factors = {state: 2.0 for state in ("ip", "qp", "in", "qn")}
+    factors[worst] = 2.5
+    assert noise_case(tmp_path, factors) == pytest.approx(10 * math.log10(2.5), abs=0.01)
+
+
+def test_noisy_gate_resistor_leaves_the_if_part_alone(tmp_path):
+    factors = {state: 2.0 for state in ("ip", "qp", "in", "qn")}
+    for name, gate_noise in (("quiet", 0.1e-18), ("loud", 0.5e-18)):
+        (tmp_path / name).mkdir()
+        # R_g's noise near 10 MHz grows 1000 times with it, and must not count
+        assert noise_case(tmp_path / name, factors, gate_noise) == pytest.approx(10 * math.log10(2.0), abs=0.01)
+
+
+def test_noise_fails_when_an_if_part_instance_is_gone(tmp_path):
+    noise_case(tmp_path, {state: 2.0 for state in ("ip", "qp", "in", "qn")})
+    (tmp_path / "noise_parts.txt").write_text(PARTS.format(celsius=27) + "if_part xdut.xcore.xmix xdut.xrep.xrfc\n")
+    with pytest.raises(ifmeasure.MeasureError):
+        ifmeasure.noise(tmp_path)
+
+
+def test_noise_table_from_ngspice_adds_up():
+    found = ifmeasure.device_noise(CASES / "noise_table.dat", 10e6)
+    resistor = [power for device, power in found.items() if device.endswith(".nr1")]
+    assert resistor and resistor[0] > 0
+    assert "rs" in found
+
+
+def test_noise_table_that_does_not_add_up_fails(tmp_path):
+    text = (CASES / "noise_table.dat").read_text().splitlines()
+    names, values = text[0].split(), text[1].split()
+    values[-1] = f"{2 * float(values[-1]):.8e}"
+    (tmp_path / "table.dat").write_text(f"{text[0]}\n{' '.join(values)}\n")
+    assert len(names) > 2
+    with pytest.raises(ifmeasure.MeasureError):
+        ifmeasure.device_noise(tmp_path / "table.dat", 10e6)
+
+
+# inputs that must fail
+
+@pytest.mark.parametrize("bench", ["chain", "compression", "psrr", "noise"])
+def test_missing_input_fails_with_no_figure(tmp_path, bench):
+    done = run_script(bench, tmp_path)
+    assert done.returncode == 1
+    assert "=" not in done.stdout
+
+
+def test_garbled_input_fails_with_no_figure(tmp_path):
+    chain_case(tmp_path, 22, 21, 90)
+    lines = (tmp_path / "chain.dat").read_text().splitlines()
+    lines[500] = lines[500].replace("e-", "x-", 1)
+    (tmp_path / "chain.dat").write_text("\n".join(lines) + "\n")
+    done = run_script("chain", tmp_path)
+    assert done.returncode == 1
+    assert "=" not in done.stdout
+
+
+def test_truncated_input_fails_with_no_figure(tmp_path):
+    chain_case(tmp_path, 22, 21, 90)
+    lines = (tmp_path / "chain.dat").read_text().splitlines()
+    (tmp_path / "chain.dat").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    done = run_script("chain", tmp_path)
+    assert done.returncode == 1
+    assert "=" not in done.stdout
+
+
+def test_missing_column_fails(tmp_path):
+    psrr_case(tmp_path, {(path, frequency): 50.0 for path in "iq" for frequency in (1e6, 5e6, 20e6)})
+    lines = (tmp_path / "psrr.dat").read_text().splitlines()
+    lines[0] = lines[0].replace("v(vdd)", "v(vcc)")
+    (tmp_path / "psrr.dat").write_text("\n".join(lines) + "\n")
+    assert run_script("psrr", tmp_path).returncode == 1
+
+
+def test_missing_ripple_fails(tmp_path):
+    psrr_case(tmp_path, {(path, frequency): 50.0 for path in "iq" for frequency in (1e6, 5e6, 20e6)})
+    table = ifmeasure.read_table(tmp_path / "psrr.dat")
+    table["v(vdd)"] = np.full_like(table["v(vdd)"], 1.2)
+    write_table(tmp_path / "psrr.dat", table)
+    assert run_script("psrr", tmp_path).returncode == 1
+
+
+def test_printed_figures(tmp_path):
+    chain_case(tmp_path, 22, 21, 90)
+    done = run_script("chain", tmp_path)
+    assert done.returncode == 0
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert set(figures) == {"cg_i_db", "cg_q_db", "cg_min_db", "iq_gain_db", "iq_phase_deg", "spur_dbc"}
+    assert float(figures["cg_min_db"]) == pytest.approx(21.0, abs=0.01)

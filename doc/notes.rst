@@ -1,0 +1,79 @@
+Design notes
+============
+
+Each failure met while building the front end is kept here with its cause and its fix.
+
+Signal path
+-----------
+
+LNA match lost inside the stack
+   The input match was first tuned with the LNA drain grounded. Inside the stack node x presents about 28 ohm plus the gate wire and rsil capacitance, so the real part of the input fell from 49 to 37 ohm and G_m from 92 to 66 mS. The match was tuned again with one switch held on and the IF level restored, and the added gate-source capacitor was cut from 250 to 100 fF (L_g 9.5 nH, L_s 0.6 nH).
+
+L_x off resonance
+   A first L_x of 7 nH was a guess. Node x measures 0.98 pF, which needs 4.4 nH of effective inductance, so L_x is 5.6 nH in series with a 5 pF C_x.
+
+Input Q near 2
+   The plan's Q_in of 1.2 needs about 0.54 pF at the gate, and a 250 um device gives 0.25 to 0.30 pF. Q_in is about 2 and the measured G_m is 96 mS. The gain keeps its margin, so the larger Q was kept.
+
+Held switch collapses the IF node
+   With one switch held on, the whole stack current flows into one load and the IF node falls to about 0.06 V. Every held-state deck restores the IF nodes to their unheld DC level (the noise bench does it through 1 H chokes, which are noiseless).
+
+LO pulses shortened by the buffers
+   The inverter buffers shorten each pulse by about 20 ps, which left a gap between phases. Node x then dipped to 0.195 V at every edge and v_cg had to sit higher. Each ideal pulse in the bench's LO driver is one edge wider than 25 %, which raised the minimum of x to 0.27 V and lowered v_cg at the slow corner from 0.913 to 0.876 V.
+
+LO driver too weak
+   Buffers of 2/4 um and then 8/16 um gave only 0.60 V pp at the switch gate at the slow corner. The final buffers give 0.82 to 0.89 V pp across the corners.
+
+Gain switch too resistive
+   A 40 um PMOS in the low-gain branch has about 51 ohm on-resistance, which left a 5.3 dB gain step. It is 120 um (17 ohm) in series with 383 ohm of rsil. The step is 5.6 dB rather than 6 dB because halving R_L also moves the IF pole from 36 to 72 MHz.
+
+Finger count changes the current
+   At the same gate voltage a 200 um sg13_lv device carries 3.6 mA with ng = 10 and 2.0 mA with ng = 80, so every size was simulated with its own ng.
+
+Bias
+----
+
+Replica currents not delivered
+   The reference and v_lo currents first did not reach their nodes, and the reference node sat at vdd. The port lists of replica and bias_cgm were corrected.
+
+Loop A amplifier gain
+   ota_n had 21 dB of open-loop gain because its input pair went into triode with the inputs near vdd - 0.3 V. Wider PMOS loads (W/L of 40) raised it to 55 dB.
+
+Mirror output resistance
+   The mirror outputs ran 18 % high and moved 3.4 % with the supply, because sg13_lv has a low output resistance even at L = 8 um. Cascodes on the core mirror, the reference sink and the target source cut the stack's supply shift to about 1 %.
+
+Reference voltage above U_T ln 8
+   The reference's delta V is 61 mV at typical and 80 mV at the fast corner, against 54 mV for U_T ln 8. A sweep of current density showed that this comes from the device model, not from moderate inversion, so R was sized by simulation.
+
+Start-up on a 100 us ramp
+   With a loop B target of vdd/4 the idle-LO stack current moved 3 % over the 1.08 to 1.32 V part of the ramp, and the 100 us ramp read 10.9 us at the fast corner. The target is now 5 uA through rsil and an NMOS diode (0.33, 0.28 and 0.23 V at slow, typical and fast), which does not follow vdd. This departs from the plan. Its cost is a low node x at the fast corner (0.21 V while running).
+
+Loop A gain margin
+   The gain margin of loop A was 6 dB because its loop gain flattened near -9 dB above 50 MHz, through feed-forward across the nulling resistor with a high-g_m input pair. A 4/4 um input pair and a 3 pF Miller capacitor give 11 to 15 dB of gain margin and 76 to 79 degrees of phase margin.
+
+LO bias steps
+   NMOS shorting switches could only step v_lo downward, so the nominal had to carry the whole +120 mV range. PMOS switches with their bulk on their source now step it upward from a nominal near x + V_th.
+
+Start-up device not exercised
+   The reference starts in simulation without its start-up device, because its loop gain at zero current is 8. No bench can show that the start-up device is needed. The start-up bench still fails when the reference does not run.
+
+Stack current over corners
+   The constant-gm reference moves as delta V / R, so the stack runs at about 2.4 mA at the slow corner and 3.8 mA at the fast one (-20 % and +26 %). The plan relies on this law to keep G_m R_L constant. The power row at the fast process corner is the one that it threatens.
+
+Benches
+-------
+
+Settling of the chain
+   On an early IP the chain had not settled at 100 ns. The gain differed by 0.5 dB between the two halves of the window, and the leakage read as a -34 dBc spur with no ripple. On the current IP a 50 to 150 ns window agrees with a 100 to 300 ns one within 0.02 dB of gain and 0.2 degrees of phase.
+
+Transient tolerance
+   Loosening the transient tolerance from reltol = 1e-4 to 1e-3 halves the CPU time of the chain, but moves the I/Q gain by 0.1 dB and the I/Q phase by 0.7 degrees, and trapezoidal integration moves the gain by 1 dB. Every bench therefore keeps gear integration at reltol = 1e-4, and the windows were shortened instead.
+
+Resistor noise temperature
+   In ngspice-45 an instance temp= on a resistor makes about 27 K too much noise (dtemp is correct). The noise deck writes the circuit temperature and the script rescales the source noise to 290 K.
+
+v_cg network in the noise estimate
+   The IF part of the noise estimate follows the plan and counts the v_cg network. In a held state its noise reaches only the on TIA and shows as differential noise, while in operation it reaches both sides of a pair and, like R_g, never reaches the differential IF. The estimate is therefore pessimistic by about 1.5 in noise factor at the typical corner.
+
+ngspice quirks
+   `ac lin 2` returns a single point, so the noise deck uses three. wrdata writes a complex vector as two columns under one name. Without `quit` at the end of its control block ngspice in batch mode runs the analysis a second time, and the `.meas param` lines then fail.

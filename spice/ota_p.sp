@@ -7,7 +7,7 @@ xmt tail ibias vdd vdd sg13_lv_pmos w=32u l=1u ng=8     $ 20 uA
 * input stage
 xm1 o1 inp tail vdd sg13_lv_pmos w=40u l=1u ng=8        $ weak inversion, low vsg for inputs near 0.3 v
 xm2 d2 inn tail vdd sg13_lv_pmos w=40u l=1u ng=8
-xm3 d2 d2 vss vss sg13_lv_nmos w=2u l=1u
+xm3 d2 d2 vss vss sg13_lv_nmos w=2u l=1u               $ narrow load, strong inversion for gain
 xm4 o1 d2 vss vss sg13_lv_nmos w=2u l=1u
 
 * output stage

@@ -26,6 +26,6 @@ xss1 d1 lob1 ilo ilo sg13_lv_pmos w=10u l=0.13u ng=2
 * filters to the stack
 xrfc vcga vcg vss rsil w=0.5u l=714u b=0                $ 10 kohm
 xcfc vcg vss cap_cmim w=57.7u l=57.7u                   $ 5 pF
-xrfl ilo vlo vss rsil w=0.5u l=714u b=0
+xrfl ilo vlo vss rsil w=0.5u l=714u b=0                 $ same filter as v_cg, well under 200 ns
 xcfl vlo vss cap_cmim w=57.7u l=57.7u
 .ends

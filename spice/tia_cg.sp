@@ -17,7 +17,7 @@ xcin vdd if_in cap_cmim w=81.5u l=81.5u
 xcqn vdd if_qn cap_cmim w=81.5u l=81.5u
 
 * low gain
-xpip hip gain vdd vdd sg13_lv_pmos w=120u l=0.13u ng=24
+xpip hip gain vdd vdd sg13_lv_pmos w=120u l=0.13u ng=24  $ 17 ohm on, off while gain is high
 xpqp hqp gain vdd vdd sg13_lv_pmos w=120u l=0.13u ng=24
 xpin hin gain vdd vdd sg13_lv_pmos w=120u l=0.13u ng=24
 xpqn hqn gain vdd vdd sg13_lv_pmos w=120u l=0.13u ng=24

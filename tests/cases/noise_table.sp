@@ -1,4 +1,4 @@
-noise table of one kit MOS and one rsil, written as the noise bench writes its own
+noise table of one kit MOS and one rsil, written to noise_table.dat as the noise bench writes its own
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .temp 27

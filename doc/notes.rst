@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each failure met while building the front end is kept here with its cause and its fix.
+Each failure met while building the front end is kept here with its cause and its fix. The figures in these notes come from hand runs of scratch decks made while the first cut was built, at the typical corner unless a corner is named, and not from the sign-off run that the README quotes.
 
 Signal path
 -----------

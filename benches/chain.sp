@@ -2,7 +2,7 @@ Sumstack chain: -60 dBm at 2.44 GHz down-converted to a 10 MHz IF
 .include ../spice/rx_frontend.sp
 .include ../benches/lo_driver.sp
 
-.param ripple_vpp=0
+.param ripple_vpp=0 gain=1 lob1=0 lob0=0
 .param flo=2.43e9 frf=2.44e9
 * 632 uV peak EMF is -60 dBm available, 316 uV at a matched rf_in
 .param vrf=632.5u
@@ -11,7 +11,12 @@ Sumstack chain: -60 dBm at 2.44 GHz down-converted to a 10 MHz IF
 vdd vdd 0 pulse({vdd-ripple_vpp/2} {vdd+ripple_vpp/2} 0 0.5n 0.5n 9.5n 20n)
 vddlo vddlo 0 {vdd}
 
-xdut vdd 0 rf_in lo_ip lo_qp lo_in lo_qn if_ip if_in if_qp if_qn vdd 0 0 rx_frontend
+* static pins
+vgain gain 0 {gain*vdd}
+vlob1 lob1 0 {lob1*vdd}
+vlob0 lob0 0 {lob0*vdd}
+
+xdut vdd 0 rf_in lo_ip lo_qp lo_in lo_qn if_ip if_in if_qp if_qn gain lob1 lob0 rx_frontend
 xlo vddlo 0 lo_ip lo_qp lo_in lo_qn lo_driver flo={flo}
 
 * source and pad
@@ -29,12 +34,34 @@ cl_qn if_qn 0 1p
 bgs gs_peak 0 v=max(max(v(lo_ip), v(lo_qp)), max(v(lo_in), v(lo_qn))) - v(xdut.x)
 bgb gb_peak 0 v=max(max(v(lo_ip), v(lo_qp)), max(v(lo_in), v(lo_qn)))
 
-.save v(rf_in) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(gs_peak) v(gb_peak)
+.save v(source) v(rf_in) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(gs_peak) v(gb_peak) v(xdut.x) v(xdut.vlo)
 .save l.xdut.xls.l1#branch @n.xdut.xrep.xlna.nsg13_lv_nmos[ids]
-.tran 10p 150n 49n 10p
+.save @n.xdut.xcore.xlna.xm.nsg13_lv_nmos[vsat] @n.xdut.xcore.xtia.xmip.nsg13_lv_nmos[vsat]
+.save v(lo_ip) v(xdut.vcg) @n.xdut.xcore.xmix.xmip.nsg13_lv_nmos[vth]
+.tran 10p 150n 0 10p
 
-.meas tran vgs_sw_max max v(gs_peak) from=50n to=150n
-.meas tran vgb_sw_max max v(gb_peak) from=50n to=150n
+* from the first pulse after the idle LO
+.meas tran vgs_sw_max max v(gs_peak) from=0 to=150n
+.meas tran vgb_sw_max max v(gb_peak) from=0 to=150n
+
+* headroom while running
+.meas tran x_mean_v avg v(xdut.x) from=50n to=150n
+.meas tran lna_vds_over_vdsat_min_v min @n.xdut.xcore.xlna.xm.nsg13_lv_nmos[vsat] from=50n to=150n
+.meas tran cg_vds_over_vdsat_min_v min @n.xdut.xcore.xtia.xmip.nsg13_lv_nmos[vsat] from=50n to=150n
+.meas tran vlo_v avg v(xdut.vlo) from=50n to=150n
+
+* switch gate levels while running, and the off level's distance below x + v_th
+.meas tran lo_on_v max v(lo_ip) from=50n to=150n
+.meas tran lo_off_v min v(lo_ip) from=50n to=150n
+.meas tran vth_sw_v avg @n.xdut.xcore.xmix.xmip.nsg13_lv_nmos[vth] from=50n to=150n
+.meas tran sw_off_margin_v param='x_mean_v + vth_sw_v - lo_off_v'
+
+* bias drift across the window, which would read as a low tone at the if
+.meas tran vlo_early avg v(xdut.vlo) from=50n to=100n
+.meas tran vlo_late avg v(xdut.vlo) from=100n to=150n
+.meas tran vcg_early avg v(xdut.vcg) from=50n to=100n
+.meas tran vcg_late avg v(xdut.vcg) from=100n to=150n
+.meas tran bias_drift_mv param='1e3 * max(abs(vlo_late - vlo_early), abs(vcg_late - vcg_early))'
 
 * stack current in L_s beside 16 times the replica's LNA current
 .meas tran stack_amps avg i(l.xdut.xls.l1) from=50n to=150n
@@ -45,7 +72,7 @@ bgb gb_peak 0 v=max(max(v(lo_ip), v(lo_qp)), max(v(lo_in), v(lo_qn)))
 .control
 run
 set wr_singlescale wr_vecnames
-wrdata chain.dat v(rf_in) v(if_ip) v(if_in) v(if_qp) v(if_qn)
+wrdata chain.dat v(source) v(rf_in) v(if_ip) v(if_in) v(if_qp) v(if_qn)
 quit
 .endc
 .end

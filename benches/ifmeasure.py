@@ -107,15 +107,19 @@ def chain(folder):
     time = column(table, "time", path)
     start, stop = CHAIN["window"]
     rf = tone(time, column(table, "v(rf_in)", path), CHAIN["rf"], start, stop)
+    # a matched input sees half the source EMF
+    matched = tone(time, column(table, "v(source)", path), CHAIN["rf"], start, stop) / 2
     paths = {"i": column(table, "v(if_ip)", path) - column(table, "v(if_in)", path),
              "q": column(table, "v(if_qp)", path) - column(table, "v(if_qn)", path)}
     wanted = {name: tone(time, wave, CHAIN["if"], start, stop) for name, wave in paths.items()}
     gains = {name: decibels(abs(value) / abs(rf)) for name, value in wanted.items()}
+    gains_emf = {name: decibels(abs(value) / abs(matched)) for name, value in wanted.items()}
     # positive when I and Q lie more than 90 degrees apart, whichever of them leads
     separation = abs((math.degrees(np.angle(wanted["q"]) - np.angle(wanted["i"])) + 180) % 360 - 180)
     spurs = [decibels(abs(tone(time, wave, frequency, start, stop)) / abs(wanted[name]))
              for name, wave in paths.items() for frequency in CHAIN["spurs"]]
     return {"cg_i_db": gains["i"], "cg_q_db": gains["q"], "cg_min_db": min(gains.values()),
+            "cg_i_emf_db": gains_emf["i"], "cg_q_emf_db": gains_emf["q"],
             "iq_gain_db": gains["i"] - gains["q"], "iq_phase_deg": separation - 90, "spur_dbc": max(spurs)}
 
 

@@ -29,9 +29,9 @@ xbqn bqn pqn vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 xcqn dqn bqn vddlo vddlo sg13_lv_pmos w=32u l=0.13u ng=8
 xdqn dqn bqn vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 
-* coupling, sized against the switch gate for 0.8 v pp
-xsip dip lo_ip cap_cmim w=13.3u l=13.3u
-xsqp dqp lo_qp cap_cmim w=13.3u l=13.3u
-xsin din lo_in cap_cmim w=13.3u l=13.3u
-xsqn dqn lo_qn cap_cmim w=13.3u l=13.3u
+* coupling, sized against the switch gate for 0.45 v pp per volt of vddlo
+xsip dip lo_ip cap_cmim w=10.3u l=10.3u
+xsqp dqp lo_qp cap_cmim w=10.3u l=10.3u
+xsin din lo_in cap_cmim w=10.3u l=10.3u
+xsqn dqn lo_qn cap_cmim w=10.3u l=10.3u
 .ends

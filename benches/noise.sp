@@ -1,9 +1,9 @@
 Sumstack noise figure estimate with the LO held in each of its four states
 .include ../spice/rx_frontend.sp
 
-* gate swing of the running LO, which sets the held on and off levels about v_lo
-.param lo_vpp=0.8
-.csparam lo_vpp={lo_vpp}
+* gate swing of the running LO per volt of vdd, which sets the held on and off levels about v_lo
+.param lo_swing=0.48
+.csparam lo_vpp={lo_swing*vdd}
 
 vdd vdd 0 {vdd}
 
@@ -57,7 +57,7 @@ set wr_singlescale wr_vecnames
 * the source is rescaled to 290 K outside, because a resistor's own temp parameter reads 27 K high in ngspice
 echo source rsource > noise_parts.txt
 echo temperature $temp >> noise_parts.txt
-echo if_part xdut.xcore.xmix xdut.xcore.xtia xdut.xotb xdut.xrep.xrfc xdut.xrep.xrxt xdut.xrep.xdxt >> noise_parts.txt
+echo if_part xdut.xcore.xmix xdut.xcore.xtia xdut.xotb xdut.xrep.xrfc xdut.xrep.xrxb xdut.xrep.xrxc xdut.xrep.xdxt >> noise_parts.txt
 
 * unheld operating point
 op

@@ -1,5 +1,6 @@
 sumstack bias loop gain and phase margin
 .include ../spice/rx_frontend.sp
+.include ../benches/lo_held.sp
 
 vdd vdd 0 {vdd}
 
@@ -42,6 +43,17 @@ vinjb injb 0 dc 0 ac 1
 xwgnb vgnb 0 cparasitic c=30f
 xwcgb vcgb 0 cparasitic c=30f
 xwlob vlob 0 cparasitic c=30f
+
+* one lo state held at its running levels in each copy, and the if ports tied,
+* so that each copy's stack sits at its running operating point
+xholda vdd 0 vloa loipa loqpa loina loqna lo_held
+rtieia ifipa ifina 1
+rtieqa ifqpa ifqna 1
+rtiea ifina ifqpa 1
+xholdb vdd 0 vlob loipb loqpb loinb loqnb lo_held
+rtieib ifipb ifinb 1
+rtieqb ifqpb ifqnb 1
+rtieb ifinb ifqpb 1
 
 * bench source, pad and if loads
 rrfa rfa 0 50

@@ -28,9 +28,9 @@ xm6 ns ns vss vss sg13_lv_nmos w=8u l=2u ng=4           $ 2 um fingers, as every
 
 * outputs
 xon ibias_n pb vdd vdd sg13_lv_pmos w=8u l=2u ng=2      $ 5 uA
-xlo ilo pb vdd vdd sg13_lv_pmos w=12u l=2u ng=3         $ 7.5 uA
-xxt dxt pb vdd vdd sg13_lv_pmos w=8u l=2u ng=2          $ 5 uA
-xcxt ixt vcp dxt vdd sg13_lv_pmos w=8u l=0.5u ng=2      $ loop b target must not follow vdd
+xlo ilo pb vdd vdd sg13_lv_pmos w=48u l=2u ng=12        $ 30 uA, low-impedance v_lo
+xxt dxt pb vdd vdd sg13_lv_pmos w=16u l=2u ng=4         $ 10 uA
+xcxt ixt vcp dxt vdd sg13_lv_pmos w=16u l=0.5u ng=4     $ loop b target must not follow vdd
 xop ibias_p ns vss vss sg13_lv_nmos w=4u l=2u ng=2      $ 5 uA
 xrf dref ns vss vss sg13_lv_nmos w=16u l=2u ng=8        $ 20 uA
 xrfc iref vc2 dref vss sg13_lv_nmos w=16u l=0.5u ng=8   $ the reference drop must not follow vdd

@@ -1,10 +1,10 @@
 .subckt tia_cg vdd vss vcg gain s_ip s_qp s_in s_qn if_ip if_qp if_in if_qn
 
 * common-gate devices
-xmip if_ip vcg s_ip vss sg13_lv_nmos w=480u l=0.13u ng=48   $ small overdrive at 3 mA keeps v_cg low
-xmqp if_qp vcg s_qp vss sg13_lv_nmos w=480u l=0.13u ng=48
-xmin if_in vcg s_in vss sg13_lv_nmos w=480u l=0.13u ng=48
-xmqn if_qn vcg s_qn vss sg13_lv_nmos w=480u l=0.13u ng=48
+xmip if_ip vcg s_ip vss sg13_lv_nmos w=640u l=0.13u ng=64   $ low v_dsat leaves room at fast, 1.08 v
+xmqp if_qp vcg s_qp vss sg13_lv_nmos w=640u l=0.13u ng=64
+xmin if_in vcg s_in vss sg13_lv_nmos w=640u l=0.13u ng=64
+xmqn if_qn vcg s_qn vss sg13_lv_nmos w=640u l=0.13u ng=64
 
 * loads
 xrip vdd if_ip vss rsil w=2u l=114.3u b=0   $ 400 ohm

@@ -66,9 +66,11 @@ def test_tone_refuses_a_window_of_broken_periods():
 
 # chain
 
-def chain_case(folder, gain_i_db, gain_q_db, q_from_i_degrees, spur_i=None, spur_q=None):
+def chain_case(folder, gain_i_db, gain_q_db, q_from_i_degrees, spur_i=None, spur_q=None, input_loss_db=0.75):
     time = uneven_time(49e-9, 150e-9)
     rf = 316e-6
+    # the source EMF, whose half lies input_loss_db above the wave at rf_in
+    emf = 2 * rf * 10 ** (input_loss_db / 20)
     amplitude_i, amplitude_q = (rf * 10 ** (gain / 20) for gain in (gain_i_db, gain_q_db))
     wave_i = cosine(time, amplitude_i, 10e6, 20)
     wave_q = cosine(time, amplitude_q, 10e6, 20 + q_from_i_degrees)
@@ -77,7 +79,7 @@ def chain_case(folder, gain_i_db, gain_q_db, q_from_i_degrees, spur_i=None, spur
             wave += cosine(time, amplitude * 10 ** (spur[1] / 20), spur[0], 45)
     common = 0.9 + cosine(time, 0.01, 50e6)
     write_table(folder / "chain.dat", {
-        "time": time, "v(rf_in)": cosine(time, rf, 2.44e9, 10),
+        "time": time, "v(source)": cosine(time, emf, 2.44e9, 40), "v(rf_in)": cosine(time, rf, 2.44e9, 10),
         "v(if_ip)": common + wave_i / 2, "v(if_in)": common - wave_i / 2,
         "v(if_qp)": common + wave_q / 2, "v(if_qn)": common - wave_q / 2})
     return ifmeasure.chain(folder)
@@ -91,6 +93,16 @@ def test_chain_gains_and_quadrature(tmp_path):
     assert figures["iq_gain_db"] == pytest.approx(1.0, abs=0.01)
     assert figures["iq_phase_deg"] == pytest.approx(3.0, abs=0.02)
     assert figures["spur_dbc"] == pytest.approx(-25.0, abs=0.05)
+
+
+def test_chain_gain_against_half_the_source_emf(tmp_path):
+    figures = chain_case(tmp_path, 22.0, 21.0, 90.0, input_loss_db=0.75)
+    assert figures["cg_i_emf_db"] == pytest.approx(21.25, abs=0.01)
+    assert figures["cg_q_emf_db"] == pytest.approx(20.25, abs=0.01)
+    # an input that reflects upward reads above the matched gain
+    figures = chain_case(tmp_path, 22.0, 21.0, 90.0, input_loss_db=-0.5)
+    assert figures["cg_i_emf_db"] == pytest.approx(22.5, abs=0.01)
+    assert figures["cg_min_db"] == pytest.approx(21.0, abs=0.01)
 
 
 def test_chain_in_the_other_order(tmp_path):
@@ -295,6 +307,14 @@ def test_missing_column_fails(tmp_path):
     assert run_script("psrr", tmp_path).returncode == 1
 
 
+def test_chain_without_the_source_fails(tmp_path):
+    chain_case(tmp_path, 22, 21, 90)
+    lines = (tmp_path / "chain.dat").read_text().splitlines()
+    lines[0] = lines[0].replace("v(source)", "v(sauce)")
+    (tmp_path / "chain.dat").write_text("\n".join(lines) + "\n")
+    assert run_script("chain", tmp_path).returncode == 1
+
+
 def test_missing_ripple_fails(tmp_path):
     psrr_case(tmp_path, {(path, frequency): 50.0 for path in "iq" for frequency in (1e6, 5e6, 20e6)})
     table = ifmeasure.read_table(tmp_path / "psrr.dat")
@@ -308,5 +328,5 @@ def test_printed_figures(tmp_path):
     done = run_script("chain", tmp_path)
     assert done.returncode == 0
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())
-    assert set(figures) == {"cg_i_db", "cg_q_db", "cg_min_db", "iq_gain_db", "iq_phase_deg", "spur_dbc"}
+    assert set(figures) == {"cg_i_db", "cg_q_db", "cg_min_db", "cg_i_emf_db", "cg_q_emf_db", "iq_gain_db", "iq_phase_deg", "spur_dbc"}
     assert float(figures["cg_min_db"]) == pytest.approx(21.0, abs=0.01)

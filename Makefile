@@ -1,22 +1,47 @@
 CONFIG ?= signoff/rx.toml
 BENCH ?= chain
 CORNER ?= tt
+PYTHON ?= python3
+CORES ?= $(shell nproc)
 
-.PHONY: all chain sim test signoff clean
+# every parameter of every chain row at its nominal value, so the nominal chain runs once
+NOMINAL = --at ripple_vpp=0 --at gain=1 --at lob1=0 --at lob0=0 --at vdd=1.2 --at temp=27
+
+.PHONY: all chain sim test signoff crossings clean
+
+# crossing:vdd:temp, each run once with every parameter pinned, failures recorded too
+CROSSINGS = ss_cold_high:1.32:-20 ff_hot_low:1.08:85 tt_low:1.08:27 tt_high:1.32:27 ss_bcs:1.08:-20 ff_wcs:1.32:85
+CROSSING_BENCHES = s11 stability startup chain
 
 all: test
 
 chain:
-	signoff sim $(CONFIG) chain --corner tt
+	signoff sim $(CONFIG) chain --corner tt --samples 0 $(NOMINAL) -j 1
 
 sim:
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j $(CORES)
 
 test:
-	python3 -m pytest tests -q
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pytest tests -q
 
 signoff:
-	signoff run $(CONFIG)
+	status=0; \
+	for config in signoff/rx.toml; do signoff run $$config -j $(CORES) || status=1; done; \
+	exit $$status
+
+crossings:
+	status=0; \
+	for crossing in $(CROSSINGS); do \
+	  set -- $$(echo $$crossing | tr ':' ' '); \
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$1 --samples 0 -j $(CORES) \
+	    --at ripple_vpp=0 --at gain=1 --at lob1=0 --at lob0=0 --at vdd=$$2 --at temp=$$3 \
+	    --out build/crossings/$$1 || status=1; \
+	done; \
+	signoff sim benches/crossings.toml chain --corner tt --samples 0 -j $(CORES) \
+	  --at ripple_vpp=0 --at gain=0 --at lob1=1 --at lob0=1 --at vdd=1.2 --at temp=27 \
+	  --out build/crossings/tt_lob11_gain_low || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

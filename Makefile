@@ -11,7 +11,8 @@ NOMINAL = --at ripple_vpp=0 --at gain=1 --at lob1=0 --at lob0=0 --at vdd=1.2 --a
 
 # crossing:vdd:temp, each run once with every parameter pinned, failures recorded too
 CROSSINGS = ss_cold_high:1.32:-20 ff_hot_low:1.08:85 tt_low:1.08:27 tt_high:1.32:27 ss_bcs:1.08:-20 ff_wcs:1.32:85
-CROSSING_BENCHES = s11 stability startup chain
+CROSSING_BENCHES = s11 stability startup
+CHAIN_PINS = --at ripple_vpp=0 --at gain=1 --at lob1=0 --at lob0=0
 
 all: test
 
@@ -35,8 +36,9 @@ crossings:
 	for crossing in $(CROSSINGS); do \
 	  set -- $$(echo $$crossing | tr ':' ' '); \
 	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$1 --samples 0 -j $(CORES) \
-	    --at ripple_vpp=0 --at gain=1 --at lob1=0 --at lob0=0 --at vdd=$$2 --at temp=$$3 \
-	    --out build/crossings/$$1 || status=1; \
+	    --at vdd=$$2 --at temp=$$3 --out build/crossings/$$1 || status=1; \
+	  signoff sim benches/crossings.toml chain --corner $$1 --samples 0 -j $(CORES) \
+	    $(CHAIN_PINS) --at vdd=$$2 --at temp=$$3 --out build/crossings/$$1_chain || status=1; \
 	done; \
 	signoff sim benches/crossings.toml chain --corner tt --samples 0 -j $(CORES) \
 	  --at ripple_vpp=0 --at gain=0 --at lob1=1 --at lob0=1 --at vdd=1.2 --at temp=27 \

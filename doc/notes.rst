@@ -30,8 +30,20 @@ Gain switch too resistive
 Finger count changes the current
    At the same gate voltage a 200 um sg13_lv device carries 3.6 mA with ng = 10 and 2.0 mA with ng = 80, so every size was simulated with its own ng.
 
+Switch gates over the rating at slow, cold and high supply
+   At ss, -20 C and 1.32 V with lob1:0 = 11 the switches' gate-bulk peak reached 1.81 V once the first pulse after an idle LO was counted (1.68 V in steady state), against the 1.5 V that the design allows and the model card's 1.6 V. v_lo follows x + V_th, which is highest at the slow process and cold, while the gate swing grows with the LO buffers' supply through the fixed coupling capacitor, and the first pulse after an idle LO rises a whole swing above v_lo. The coupling capacitor now gives a swing of about 0.48 of the LO supply (0.67 before), the switches are 120 um wide (80 before) to keep their on-drop, and loop B's new target sits lower at the slow process. The peak at that crossing is 1.45 V with the first pulse (chain run of commit cecdff9 with ``--corner slow --at vdd=1.32 --at temp=-20 --at lob1=1 --at lob0=1``), and the row gate_rating_bulk holds it.
+
+No room for the LNA at the fast corner
+   Loop B's target was an NMOS diode at 5 uA on 0.1 V of rsil, so it fell with V_th from 0.33 V at the slow corner to 0.23 V at the fast one, while the LNA's V_DSAT rose. While running, the LNA's V_DS less V_DSAT dipped to -19 mV at the fast corner. The target is now a PTAT part (10 uA of reference current in rsil) plus 0.39 of a diode's V_GS taken by a divider, 0.25, 0.29 and 0.33 V at slow, typical and fast. The CG devices are 640 um wide (480 before), which frees about 15 mV for the CG devices at ff, 85 C and 1.08 V, where the stack has the least room. The least margin of the LNA is now 66 mV (slow process, 1.32 V, -20 C, lob1:0 = 11), and the CG devices keep 34 mV at ff, 85 C, 1.08 V at -60 dBm.
+
 Bias
 ----
+
+v_lo settling after the LO starts
+   When the LO starts, the coupling capacitors pump their new charge into v_lo, and the switch gates leak while they are on. v_lo had about 20 kohm of source resistance on its 5 pF, so it fell by 30 mV with a time constant near 100 ns, and the chain's window opened before it had settled. The v_lo diode now runs at 30 uA behind a 1 kohm filter, and v_lo settles in about 10 ns. Its drift across the chain's window is 0.4 to 0.9 mV at the three corners and 3.4 mV at the slow process with 1.32 V and lob1:0 = 11, where the step resistors add to the source resistance. The row bias_settled holds it at the corners.
+
+Replica current raised by the v_lo diode
+   The v_lo diode's current returns through the replica's LNA, so at 30 uA it raised the stack current by 10 %. Loop A's reference drop was lowered to match (12.4 kohm instead of 14 kohm at 20 uA).
 
 Replica currents not delivered
    The reference and v_lo currents first did not reach their nodes, and the reference node sat at vdd. The port lists of replica and bias_cgm were corrected.
@@ -62,6 +74,15 @@ Stack current over corners
 
 Benches
 -------
+
+Static benches with the LO ports floating
+   s11, stability and startup left the LO ports to their bias, so all four switches sat at v_lo, node x fell to 0.155 V at tt and the LNA was in triode, a state the receiver never runs in. These benches now hold one LO state at the running chain's gate levels (v_lo + 0.36 vdd on, v_lo - 0.12 vdd off, which draws no net current from v_lo) and tie the four IF ports, so each load carries a quarter of the stack current as it does on average. S11 at tt went from -12.7 dB to -19.2 dB. In a running chain at tt the reflected wave at rf_in gives -20.1 dB at 2.44 GHz, against -22.6 dB from the held state at the same frequency (chain and s11 runs of commit cecdff9).
+
+Start-up that could not fail
+   With the start-up device removed the reference still started, because a supply ramp kicks the beta multiplier out of its zero-current state (its loop gain there is about 8). The startup bench now also starts each run once more from the zero-current state with the supply up, with the reference's two gate nodes held there for the operating point and let go at t = 0. Without the start-up device the reference stays at zero current and the row reads 4 us; with it the stack current settles in 0.69 us at tt and 1.48 us at the slow corner.
+
+Gain against the source EMF
+   The rows take the gain against the 2.44 GHz part of v(rf_in), as the specification defines it. The chain also prints the gain against half the source EMF (cg_i_emf_db, cg_q_emf_db), which reads 0.76 dB lower at tt and 1.05 dB lower at ff, 85 C, 1.08 V, because the input match is not perfect.
 
 Settling of the chain
    On an early IP the chain had not settled at 100 ns. The gain differed by 0.5 dB between the two halves of the window, and the leakage read as a -34 dBc spur with no ripple. On the current IP a 50 to 150 ns window agrees with a 100 to 300 ns one within 0.02 dB of gain and 0.2 degrees of phase.

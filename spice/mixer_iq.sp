@@ -7,8 +7,8 @@ xmin s_in lo_in x vss sg13_lv_nmos w=80u l=0.13u ng=16
 xmqn s_qn lo_qn x vss sg13_lv_nmos w=80u l=0.13u ng=16
 
 * gate bias
-xrip vlo lo_ip vss rsil w=0.5u l=364u b=0   $ 5 kohm, corner far below the lo
-xrqp vlo lo_qp vss rsil w=0.5u l=364u b=0
-xrin vlo lo_in vss rsil w=0.5u l=364u b=0
-xrqn vlo lo_qn vss rsil w=0.5u l=364u b=0
+xrip vlo lo_ip vss rsil w=0.5u l=44.6u b=7   $ 5 kohm in 8 segments, corner far below the lo
+xrqp vlo lo_qp vss rsil w=0.5u l=44.6u b=7
+xrin vlo lo_in vss rsil w=0.5u l=44.6u b=7
+xrqn vlo lo_qn vss rsil w=0.5u l=44.6u b=7
 .ends

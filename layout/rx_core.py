@@ -116,12 +116,10 @@ def label(net, layer, x, y):
         db.DText(net, db.DTrans(db.DVector(snap(x), snap(y)))))
 
 
-def place(name, x, y, mirror=False, **params):
+def place(name, x, y, **params):
     cell = layout.create_cell(name, "SG13_dev",
                               {key: str(value) for key, value in params.items()})
-    trans = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(snap(x), snap(y)))
-    top.insert(db.DCellInstArray(cell.cell_index(), trans))
-    return cell
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
 
 
 def mos(kind, x, y, w, ng, source_top=False, gate_below=False):
@@ -156,7 +154,7 @@ def mos(kind, x, y, w, ng, source_top=False, gate_below=False):
     # metal3 stubs, turned over with the device so that two facing rows never meet
     def span(left, right):
         return (x + width - right, x + width - left) if gate_below else (x + left, x + right)
-    return dict(x=x, width=width, h=h, source=source, drain=drain, gate=tuple(gate),
+    return dict(source=source, drain=drain, gate=tuple(gate),
                 gate_stub=span(0.35, 0.85), drain_stub=span(1.10, 1.10 + min(1.0, width / 5)),
                 source_stub=(x + width / 2 - 0.5, x + width / 2 + 0.5))
 
@@ -243,10 +241,11 @@ RG_X = BIAS_X + 69.0
 CAP_X = 0.6
 CAP_PITCH = 60.0
 # resistor row and low-gain switches, right of the load capacitors
-UPPER = (CAP_X + 3 * CAP_PITCH + SIZE["cload"]["side"] + 2.9, CAP_X + 3 * CAP_PITCH + SIZE["cload"]["side"] + 66.4)
+CAP_RIGHT = CAP_X + 3 * CAP_PITCH + SIZE["cload"]["side"]
+UPPER = (CAP_RIGHT + 2.9, CAP_RIGHT + 66.4)
 UPPER_CENTRE = sum(UPPER) / 2
 
-# vss rail and the side lanes that tie every substrate strip
+# vss rail
 stack(0.0, 0.0, RIGHT, 3.0, "m1", "m2")
 place("ptap1", 0.5, 1.0, w=f"{RIGHT - 1.0:.3f}u", l="1u")
 label("vss", "m2", 10.0, 1.5)

@@ -255,15 +255,16 @@ lna = SIZE["lna"]
 lna_width = 0.30 + lna["ng"] * PITCH
 lna_x = snap(CENTRE - lna_width / 2)
 device = mos("nmos", lna_x, 6.0, lna["w"], lna["ng"], gate_below=True)
-x_base = (CENTRE - 4.5, CENTRE + 4.5)
+x_base = (CENTRE - 3.5, CENTRE + 3.5)
 stack(x_base[0], device["drain"][0], x_base[1], device["drain"][1], "m2", "m5")
 
-# source to the src track, which also feeds the bottom plate of c_ex
-src_track = (3.6, 4.6)
-for x1 in (lna_x + 0.125, lna_x + lna_width - 1.325):
-    rect("m3", x1, src_track[0], x1 + 1.2, device["source"][1])
-    cuts("via2", x1, device["source"][0], x1 + 1.2, device["source"][1])
-    cuts("via3", x1, src_track[0], x1 + 1.2, src_track[1])
+# source to the src track, which also feeds the bottom plate of c_ex; both
+# carry the whole stack current, so they are wider than the signal tracks
+src_track = (1.0, 4.6)
+for x1 in (lna_x + 0.125, lna_x + lna_width - 2.125):
+    rect("m3", x1, src_track[0], x1 + 2.0, device["source"][1])
+    cuts("via2", x1, device["source"][0], x1 + 2.0, device["source"][1])
+    cuts("via3", x1, src_track[0], x1 + 2.0, src_track[1])
 rect("m4", lna_x + 0.125, src_track[0], CENTRE + 14.0, src_track[1])
 label("src", "m4", CENTRE, sum(src_track) / 2)
 
@@ -272,7 +273,7 @@ cex = SIZE["cex"]["side"]
 cex_x, cex_y = CENTRE + 11.0, 4.0
 place("cmim", cex_x, cex_y, w=f"{cex}u", l=f"{cex}u")
 rect("m4", cex_x - 0.4, src_track[0], cex_x + 2.0, cex_y + 2.0)
-cuts("via4", cex_x - 0.4, src_track[0], cex_x + 2.0, cex_y + 2.0)
+cuts("via4", cex_x - 0.4, cex_y - 0.4, cex_x + 2.0, cex_y + 2.0)
 gate_wire = (4.96, device["gate"][1])
 gate_pad = (CENTRE + 6.8, gate_wire[0], CENTRE + 8.8, gate_wire[0] + 1.94)
 stack(*gate_pad, "m2", "m5")

@@ -28,7 +28,7 @@ test:
 
 signoff:
 	status=0; \
-	for config in signoff/rx.toml; do signoff run $$config -j $(CORES) || status=1; done; \
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config -j $(CORES) || status=1; done; \
 	exit $$status
 
 crossings:
@@ -52,11 +52,16 @@ clean:
 KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KIT_LVS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 
-.PHONY: layout picture kit-lvs
+.PHONY: layout extract picture kit-lvs
 
 layout:
 	mkdir -p build
 	$(KLAYOUT_ENV) klayout -zz -r layout/rx_core.py
+
+# Magic's extraction, with the fingers of each device merged back as the schematic has them
+extract: layout
+	signoff extract signoff/rx_core.toml rx_core -D extracted=
+	$(PYTHON) layout/reduce.py build/extracted/rx_core.spice spice/rx_core.sp build/rx_core.reduced.spice
 
 picture: layout
 	$(KLAYOUT_ENV) klayout -zz -r layout/plot.py

@@ -6,9 +6,9 @@ SIZE = {
     "lna": dict(w=250, ng=25),
     "cex": dict(side=8.16),
     "rg": dict(w=0.5, segment=44.53, segments=16),
-    "switch": dict(w=40, ng=8),         # half of each switch
+    "switch": dict(w=60, ng=12),        # half of each switch
     "rbias": dict(w=0.5, segment=44.6, segments=8),
-    "cg": dict(w=240, ng=24),           # half of each cg device
+    "cg": dict(w=320, ng=32),           # half of each cg device
     "rload": dict(w=2, l=114.3),
     "cload": dict(side=57.63),          # half of each load capacitor
     "plow": dict(w=120, ng=24),
@@ -224,7 +224,8 @@ def riser(x1, x2, pad, track):
 
 # floor plan: metal5 lanes beside the quads, i nets left and q nets right
 QUAD_X = 15.0
-COLUMN = 16.0
+COLUMN = 20.0
+PLOW_PITCH = 16.0
 CENTRE = QUAD_X + 2 * COLUMN
 RIGHT = 2 * CENTRE
 TRACK_X = (3.5, RIGHT - 3.5)
@@ -431,13 +432,13 @@ label("gain", "m4", UPPER[0] + 1.5, sum(gain_track) / 2)
 plow = SIZE["plow"]
 plow_h = plow["w"] / plow["ng"]
 plow_width = 0.30 + plow["ng"] * PITCH
-plow_x = UPPER_CENTRE - (3 * COLUMN + plow_width) / 2
+plow_x = UPPER_CENTRE - (3 * PLOW_PITCH + plow_width) / 2
 plow_y = gain_track[1] + 0.6 + 0.72
 rail_y = plow_y + plow_h + 2.7
-rect("nwell", plow_x - 1.0, plow_y - 1.2, plow_x + 3 * COLUMN + plow_width + 1.0, rail_y)
-place("ntap1", plow_x, plow_y + plow_h + 1.0, w=f"{3 * COLUMN + plow_width:.3f}u", l="1u")
+rect("nwell", plow_x - 1.0, plow_y - 1.2, plow_x + 3 * PLOW_PITCH + plow_width + 1.0, rail_y)
+place("ntap1", plow_x, plow_y + plow_h + 1.0, w=f"{3 * PLOW_PITCH + plow_width:.3f}u", l="1u")
 for index, name in enumerate(BIAS_ORDER):
-    x = plow_x + COLUMN * index
+    x = plow_x + PLOW_PITCH * index
     unit = mos("pmos", x, plow_y, plow["w"], plow["ng"], source_top=True, gate_below=True)
     stub(unit["gate_stub"], unit["gate"], gain_track)
     stub(unit["drain_stub"], unit["drain"], h_track["h_" + name])
@@ -447,7 +448,7 @@ for index, name in enumerate(BIAS_ORDER):
 
 # vdd rail, with straps down to the vdd track
 stack(UPPER[0], rail_y, UPPER[1], rail_y + 4.0, "m1", "m5")
-rect("m1", plow_x, plow_y + plow_h + 1.0, plow_x + 3 * COLUMN + plow_width, rail_y)
+rect("m1", plow_x, plow_y + plow_h + 1.0, plow_x + 3 * PLOW_PITCH + plow_width, rail_y)
 for x1, x2 in vdd_straps:
     rect("m5", x1, vdd_track[0], x2, rail_y)
 label("vdd", "m5", UPPER[0] + 10.0, rail_y + 2.0)

@@ -1,0 +1,122 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+
+import reduce  # noqa: E402
+
+SCRIPT = ROOT / "layout" / "reduce.py"
+
+NETLIST = """* test extraction
+.subckt core a b g vss
+X0 a g b vss sg13_lv_nmos ad=1p pd=4u as=2p ps=6u w=10u l=0.13u pre_layout=0
+X1 b g a vss sg13_lv_nmos ad=3p pd=8u as=4p ps=10u w=10u l=0.13u pre_layout=0
+X2 a g b vss sg13_lv_nmos ad=5p pd=12u as=6p ps=14u w=5u l=0.13u pre_layout=0
+X3 a b g vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=10u l=0.13u pre_layout=0
+X4 a g b vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=10u l=0.26u pre_layout=0
+X5 a b vss rsil l=10u w=0.5u
+C0 a b 1f
+C1 b a 2f
+C2 a float 1f
+C3 b float 1f
+C4 float vss 2f
+Rfloat0 float 0 1e15
+.ends core
+"""
+
+
+def devices(text):
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[5].startswith("sg13"):
+            found[words[0]] = (words[1:5], dict(word.split("=", 1) for word in words[6:]))
+    return found
+
+
+def capacitors(text):
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("C"):
+            found[tuple(sorted(words[1:3]))] = float(words[3])
+    return found
+
+
+def test_parallel_fingers_merge_with_their_junctions_on_the_right_terminal():
+    text, fingers, merged = reduce.reduce(NETLIST)
+    assert (fingers, merged) == (5, 3)
+    nets, parameters = devices(text)["X0"]
+    assert nets == ["a", "g", "b", "vss"]
+    assert float(parameters["w"]) == pytest.approx(25e-6)
+    assert parameters["ng"] == "3"
+    # X1 is turned over, so its source area belongs to a and its drain area to b
+    assert float(parameters["ad"]) == pytest.approx((1 + 4 + 5) * 1e-12)
+    assert float(parameters["as"]) == pytest.approx((2 + 3 + 6) * 1e-12)
+    assert float(parameters["pd"]) == pytest.approx((4 + 10 + 12) * 1e-6)
+    assert float(parameters["ps"]) == pytest.approx((6 + 8 + 14) * 1e-6)
+
+
+def test_other_gate_or_length_stays_its_own_device():
+    found = devices(reduce.reduce(NETLIST)[0])
+    assert found["X3"][0] == ["a", "b", "g", "vss"] and found["X3"][1]["ng"] == "1"
+    assert found["X4"][1]["l"] == "0.26u" and found["X4"][1]["ng"] == "1"
+
+
+def test_floating_net_and_parallel_capacitors():
+    text = reduce.reduce(NETLIST)[0]
+    found = capacitors(text)
+    # 1 + 2 fF in parallel, and 1 fF * 1 fF / 4 fF through the floating net
+    assert found[("a", "b")] == pytest.approx(3.25e-15)
+    assert found[("a", "vss")] == pytest.approx(0.5e-15)
+    assert found[("b", "vss")] == pytest.approx(0.5e-15)
+    assert "float" not in text
+    assert "X5 a b vss rsil l=10u w=0.5u" in text
+
+
+def test_order_of_the_fingers_does_not_matter():
+    lines = NETLIST.splitlines()
+    turned = "\n".join(lines[:2] + [lines[3], lines[2]] + lines[4:]) + "\n"
+    first, second = devices(reduce.reduce(NETLIST)[0]), devices(reduce.reduce(turned)[0])
+    assert float(first["X0"][1]["w"]) == pytest.approx(float(second["X1"][1]["w"]))
+    assert float(first["X0"][1]["ad"]) + float(first["X0"][1]["as"]) == pytest.approx(
+        float(second["X1"][1]["ad"]) + float(second["X1"][1]["as"]))
+
+
+def test_merged_devices_take_the_schematic_names_and_orientation(tmp_path):
+    (tmp_path / "pair.sp").write_text(".subckt pair a b g vss\nxm b g a vss sg13_lv_nmos w=25u l=0.13u ng=3  $ turned over\n.ends\n")
+    (tmp_path / "core.sp").write_text(".include pair.sp\n.subckt core a b g vss\nxp a b g vss pair\n.ends\n")
+    names = reduce.schematic_devices(tmp_path / "core.sp", "core")
+    found = devices(reduce.reduce(NETLIST, names)[0])
+    nets, parameters = found["xp.xm"]
+    assert nets == ["b", "g", "a", "vss"]
+    assert float(parameters["ad"]) == pytest.approx((2 + 3 + 6) * 1e-12)
+    assert "X3" in found
+
+
+def test_schematic_without_the_cell_fails(tmp_path):
+    (tmp_path / "core.sp").write_text(".subckt other a\n.ends\n")
+    with pytest.raises(reduce.ReduceError):
+        reduce.schematic_devices(tmp_path / "core.sp", "core")
+
+
+def test_garbled_value_fails():
+    with pytest.raises(reduce.ReduceError):
+        reduce.reduce(NETLIST.replace("w=5u", "w=5q"))
+
+
+def test_no_subcircuit_fails():
+    with pytest.raises(reduce.ReduceError):
+        reduce.reduce("* nothing here\n")
+
+
+def test_missing_input_fails(tmp_path):
+    done = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "none.spice"), str(ROOT / "spice" / "rx_core.sp"),
+                           str(tmp_path / "out.spice")],
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+    assert not (tmp_path / "out.spice").exists()

@@ -1,37 +1,41 @@
-.subckt lo_driver vddlo vss lo_ip lo_qp lo_in lo_qn flo=2.43e9
+.subckt lo_driver vddlo vss lo_ip lo_qp lo_in lo_qn flo=2.43e9 duty=0.227 edge=40p q_width=0 q_skew=0 cap_w=13.3u cap_l=13.3u
 
-* phases
-* each pulse is one edge wider than 25 % because the buffers shorten it by about 20 ps
-* the 1.2 v pulse level is fixed, and the first inverter restores it to vddlo
-vip pip vss pulse(0 1.2 0 20p 20p {0.25/flo} {1/flo})
-vqp pqp vss pulse(0 1.2 {0.25/flo} 20p 20p {0.25/flo} {1/flo})
-vin pin vss pulse(0 1.2 {0.5/flo} 20p 20p {0.25/flo} {1/flo})
-vqn pqn vss pulse(0 1.2 {0.75/flo} 20p 20p {0.25/flo} {1/flo})
+* 25 % phases from the soc's pulse generator
+* each phase is the product of two tanh edges of the lo phase, so the source has no breakpoints
+* and the solver never drops to first order at a corner. q_width widens and q_skew delays
+* both q pulses, for the lo input requirement runs.
+.param sharp={0.3501409 / (flo * edge)} halfi={3.141592653589793 * duty} halfq={3.141592653589793 * (duty + q_width * flo)}
+bip pip vss v=0.25 * v(vddlo, vss) * (1 + tanh({sharp} * sin(2 * pi * {flo} * time + {halfi}))) * (1 + tanh({sharp} * sin({halfi} - 2 * pi * {flo} * time)))
+bqp pqp vss v=0.25 * v(vddlo, vss) * (1 + tanh({sharp} * sin(2 * pi * {flo} * (time - {q_skew}) - pi / 2 + {halfq}))) * (1 + tanh({sharp} * sin({halfq} - 2 * pi * {flo} * (time - {q_skew}) + pi / 2)))
+bin pin vss v=0.25 * v(vddlo, vss) * (1 + tanh({sharp} * sin(2 * pi * {flo} * time - pi + {halfi}))) * (1 + tanh({sharp} * sin({halfi} - 2 * pi * {flo} * time + pi)))
+bqn pqn vss v=0.25 * v(vddlo, vss) * (1 + tanh({sharp} * sin(2 * pi * {flo} * (time - {q_skew}) - 3 * pi / 2 + {halfq}))) * (1 + tanh({sharp} * sin({halfq} - 2 * pi * {flo} * (time - {q_skew}) + 3 * pi / 2)))
 
-* buffers
-xaip bip pip vddlo vddlo sg13_lv_pmos w=16u l=0.13u ng=4   $ first stage
-xbip bip pip vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-xcip dip bip vddlo vddlo sg13_lv_pmos w=32u l=0.13u ng=8   $ sharp edges through the coupling cap
-xdip dip bip vss vss sg13_lv_nmos w=16u l=0.13u ng=4
+* first stage
+* l = 0.3 um because its slow edges carry most of the pulse width error, and the pmos drive
+* current moves 2.2 % per 2 nm of length at 0.13 um against 0.6 % here
+xaip bip pip vddlo vddlo sg13_lv_pmos w=32u l=0.3u ng=8
+xbip bip pip vss vss sg13_lv_nmos w=16u l=0.3u ng=4
+xaqp bqp pqp vddlo vddlo sg13_lv_pmos w=32u l=0.3u ng=8
+xbqp bqp pqp vss vss sg13_lv_nmos w=16u l=0.3u ng=4
+xain bin pin vddlo vddlo sg13_lv_pmos w=32u l=0.3u ng=8
+xbin bin pin vss vss sg13_lv_nmos w=16u l=0.3u ng=4
+xaqn bqn pqn vddlo vddlo sg13_lv_pmos w=32u l=0.3u ng=8
+xbqn bqn pqn vss vss sg13_lv_nmos w=16u l=0.3u ng=4
 
-xaqp bqp pqp vddlo vddlo sg13_lv_pmos w=16u l=0.13u ng=4
-xbqp bqp pqp vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-xcqp dqp bqp vddlo vddlo sg13_lv_pmos w=32u l=0.13u ng=8
-xdqp dqp bqp vss vss sg13_lv_nmos w=16u l=0.13u ng=4
+* output stage
+* twice the first cut's width at twice its length keeps the edges at the switch gate and the gate swing
+xcip dip bip vddlo vddlo sg13_lv_pmos w=64u l=0.26u ng=16
+xdip dip bip vss vss sg13_lv_nmos w=32u l=0.26u ng=8
+xcqp dqp bqp vddlo vddlo sg13_lv_pmos w=64u l=0.26u ng=16
+xdqp dqp bqp vss vss sg13_lv_nmos w=32u l=0.26u ng=8
+xcin din bin vddlo vddlo sg13_lv_pmos w=64u l=0.26u ng=16
+xdin din bin vss vss sg13_lv_nmos w=32u l=0.26u ng=8
+xcqn dqn bqn vddlo vddlo sg13_lv_pmos w=64u l=0.26u ng=16
+xdqn dqn bqn vss vss sg13_lv_nmos w=32u l=0.26u ng=8
 
-xain bin pin vddlo vddlo sg13_lv_pmos w=16u l=0.13u ng=4
-xbin bin pin vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-xcin din bin vddlo vddlo sg13_lv_pmos w=32u l=0.13u ng=8
-xdin din bin vss vss sg13_lv_nmos w=16u l=0.13u ng=4
-
-xaqn bqn pqn vddlo vddlo sg13_lv_pmos w=16u l=0.13u ng=4
-xbqn bqn pqn vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-xcqn dqn bqn vddlo vddlo sg13_lv_pmos w=32u l=0.13u ng=8
-xdqn dqn bqn vss vss sg13_lv_nmos w=16u l=0.13u ng=4
-
-* coupling, sized against the switch gate for 0.8 v pp
-xsip dip lo_ip cap_cmim w=13.3u l=13.3u
-xsqp dqp lo_qp cap_cmim w=13.3u l=13.3u
-xsin din lo_in cap_cmim w=13.3u l=13.3u
-xsqn dqn lo_qn cap_cmim w=13.3u l=13.3u
+* coupling, sized against the switch gate for about 0.8 v pp
+xsip dip lo_ip cap_cmim w={cap_w} l={cap_l}
+xsqp dqp lo_qp cap_cmim w={cap_w} l={cap_l}
+xsin din lo_in cap_cmim w={cap_w} l={cap_l}
+xsqn dqn lo_qn cap_cmim w={cap_w} l={cap_l}
 .ends

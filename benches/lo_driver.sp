@@ -3,7 +3,8 @@
 * 25 % phases from the soc's pulse generator
 * each phase is the product of two tanh edges of the lo phase, so the source has no breakpoints
 * and the solver never drops to first order at a corner. q_width widens and q_skew delays
-* both q pulses, for the lo input requirement runs.
+* both q pulses, for the lo input requirement runs. duty is below 25 % because the two
+* stages widen the pulse by about 11 ps.
 .param sharp={0.3501409 / (flo * edge)} halfi={3.141592653589793 * duty} halfq={3.141592653589793 * (duty + q_width * flo)}
 bip pip vss v=0.25 * v(vddlo, vss) * (1 + tanh({sharp} * sin(2 * pi * {flo} * time + {halfi}))) * (1 + tanh({sharp} * sin({halfi} - 2 * pi * {flo} * time)))
 bqp pqp vss v=0.25 * v(vddlo, vss) * (1 + tanh({sharp} * sin(2 * pi * {flo} * (time - {q_skew}) - pi / 2 + {halfq}))) * (1 + tanh({sharp} * sin({halfq} - 2 * pi * {flo} * (time - {q_skew}) + pi / 2)))

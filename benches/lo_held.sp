@@ -1,4 +1,4 @@
-.subckt lo_held vdd vss vlo lo_on lo_off1 lo_off2 lo_off3 swing=0.48
+.subckt lo_held vdd vss vlo lo_on lo_off1 lo_off2 lo_off3 swing=0.52
 
 * One lo state held at the running chain's gate levels about v_lo. The running
 * gate swing is swing * vdd, and a quarter of it on against three quarters off

@@ -2,7 +2,7 @@ Sumstack noise figure estimate with the LO held in each of its four states
 .include ../spice/rx_frontend.sp
 
 * gate swing of the running LO per volt of vdd, which sets the held on and off levels about v_lo
-.param lo_swing=0.48
+.param lo_swing=0.52
 .csparam lo_vpp={lo_swing*vdd}
 
 vdd vdd 0 {vdd}

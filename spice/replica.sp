@@ -16,8 +16,8 @@ xrref vdd ref vss rsil w=2u l=3550u b=0                 $ 12.4 kohm at 20 uA, 3.
 * The target follows the lna's v_dsat, which rises from slow and cold to fast and hot.
 * 10 uA of reference current in the resistors gives a ptat part, and the divider
 * takes only 0.39 of the diode's v_gs, so the target does not fall at the fast corner.
-xrxb xtarget xd vss rsil w=0.5u l=4000u b=0             $ 56 kohm
-xrxc xtarget vss vss rsil w=0.5u l=2600u b=0            $ 36 kohm
+xrxb xtarget xd vss rsil w=0.5u l=4560u b=0             $ 64 kohm
+xrxc xtarget vss vss rsil w=0.5u l=2960u b=0            $ 41 kohm
 xdxt xd xd vss vss sg13_lv_nmos w=8u l=1u ng=2          $ 1 to 2 uA
 
 * v_lo generator

@@ -3,18 +3,29 @@
 * bias
 xmb ibias ibias vss vss sg13_lv_nmos w=4u l=1u          $ 5 uA in
 xmt tail ibias vss vss sg13_lv_nmos w=16u l=1u ng=4     $ 20 uA
+xbs pbias ibias vss vss sg13_lv_nmos w=4u l=1u
+xbd pbias pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xcs pcas ibias vss vss sg13_lv_nmos w=4u l=1u
+xcd pcas pcas vdd vdd sg13_lv_pmos w=2u l=2u            $ about vdd - 0.7 v, keeps 0.17 v across xp1 at the slow corner
+xns ncas pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xnd ncas ncas vss vss sg13_lv_nmos w=1u l=2u            $ about 0.51 v, keeps 0.12 v across xn1 at the slow corner
 
-* input stage
-xm1 o1 inp tail vss sg13_lv_nmos w=4u l=4u              $ low gm keeps the loop gain floor above 100 MHz down
-xm2 d2 inn tail vss sg13_lv_nmos w=4u l=4u
-xm3 d2 d2 vdd vdd sg13_lv_pmos w=40u l=1u ng=8          $ low vsg keeps the pair saturated with inputs near vdd
-xm4 o1 d2 vdd vdd sg13_lv_pmos w=40u l=1u ng=8
+* input pair
+xm1 fa inp tail vss sg13_lv_nmos w=4u l=4u
+xm2 fb inn tail vss sg13_lv_nmos w=4u l=4u
 
-* output stage
-xm5 out o1 vdd vdd sg13_lv_pmos w=60u l=1u ng=12        $ 1.5 times m4 for 15 uA at balance
-xm6 out ibias vss vss sg13_lv_nmos w=12u l=1u ng=3      $ 15 uA
+* folded branches
+xp1 fa pbias vdd vdd sg13_lv_pmos w=32u l=1u ng=8       $ 20 uA, 10 uA left for each folded branch
+xp2 fb pbias vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+xc1 ga pcas fa vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xc2 out pcas fb vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xn3 ga ncas ha vss sg13_lv_nmos w=8u l=0.5u ng=2       $ the mirror's two drains match, which holds the offset near 1 mV
+xn4 out ncas hb vss sg13_lv_nmos w=8u l=0.5u ng=2
+xn1 ha ga vss vss sg13_lv_nmos w=8u l=2u ng=2
+xn2 hb ga vss vss sg13_lv_nmos w=8u l=2u ng=2
 
 * compensation
-xrz o1 cz vss rsil w=0.5u l=350u b=0                    $ 5 kohm, zero above the crossover
-xcc cz out cap_cmim w=44.7u l=44.7u                     $ 3 pF
+* The output is the one high-impedance node and its capacitor returns to vss, so v_gn stays still
+* when vdd ripples. A Miller capacitor to a pmos output stage made v_gn follow vdd above 1 MHz.
+xcc out vss cap_cmim w=50u l=50u                        $ 3.75 pF, loop a crossover near 9 MHz
 .ends

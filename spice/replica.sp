@@ -11,6 +11,7 @@ xlna xrep vgn vss vss sg13_lv_nmos w=15.625u l=0.13u ng=2   $ 1/16 of the lna
 
 * loop a reference drop
 xrref vdd ref vss rsil w=2u l=4004u b=0                 $ 14 kohm at 20 uA, 3.0 mA in the stack at tt
+xcref vdd ref cap_cmim w=81.5u l=81.5u                  $ 10 pF holds ref to vdd above 1 MHz, where the reference current ripples
 
 * loop b target
 xrxt xtarget xd vss rsil w=0.5u l=1470u b=0

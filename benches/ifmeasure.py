@@ -15,7 +15,8 @@ SOURCE_OHMS = 50.0
 # tones and windows of each deck
 CHAIN = {"file": "chain.dat", "window": (50e-9, 150e-9), "rf": 2.44e9, "if": 10e6, "spurs": (40e6, 50e6, 60e6)}
 COMPRESSION = {"file": "compression.dat", "windows": ((50e-9, 150e-9), (200e-9, 300e-9)), "rf": 2.44e9, "if": 10e6}
-PSRR = {"file": "psrr.dat", "window": (50e-9, 1050e-9), "tones": (1e6, 5e6, 20e6)}
+# the psrr window opens at the first point that the deck saves
+PSRR = {"file": "psrr.dat", "window": 1e-6, "tones": (1e6, 2e6, 3e6, 5e6, 7e6, 10e6, 14e6, 20e6), "settled_db": 55}
 NOISE = {"states": ("ip", "qp", "in", "qn"), "rf": 2.44e9, "if": 10e6}
 
 
@@ -133,21 +134,53 @@ def compression(folder):
     return {"gain_change_db": worst_signed(changes)}
 
 
+def drift(time, values, frequencies, start, stop):
+    """Change over [start, stop] of the straight line fitted to a waveform together with the given tones."""
+    inside = (time >= start) & (time <= stop)
+    t = time[inside]
+    if len(t) < 4 * len(frequencies) + 4:
+        raise MeasureError(f"too few points between {start:.4g} and {stop:.4g} s to fit a drift")
+    # each point weighs as the time that it stands for, as in a trapezoidal integral
+    weights = np.sqrt(np.gradient(t))
+    basis = [np.ones_like(t), (t - (start + stop) / 2) / (stop - start)]
+    for frequency in frequencies:
+        basis += [np.cos(2 * math.pi * frequency * t), np.sin(2 * math.pi * frequency * t)]
+    solution = np.linalg.lstsq(np.array(basis).T * weights[:, None], values[inside] * weights, rcond=None)[0]
+    return float(solution[1])
+
+
 def psrr(folder):
     path = folder / PSRR["file"]
     table = read_table(path)
     time = column(table, "time", path)
-    start, stop = PSRR["window"]
-    supply = column(table, "v(vdd)", path)
-    rejections = []
-    for wave in (column(table, "v(if_ip)", path) - column(table, "v(if_in)", path),
-                 column(table, "v(if_qp)", path) - column(table, "v(if_qn)", path)):
-        for frequency in PSRR["tones"]:
-            ripple = abs(tone(time, supply, frequency, start, stop))
-            if ripple < 1e-6:
-                raise MeasureError(f"no supply ripple at {frequency:.4g} Hz")
-            rejections.append(decibels(ripple / abs(tone(time, wave, frequency, start, stop))))
-    return {"psrr_db": min(rejections)}
+    start = float(time[0])
+    stop = start + PSRR["window"]
+    tones = PSRR["tones"]
+    ripples = {}
+    for frequency in tones:
+        ripples[frequency] = abs(tone(time, column(table, "v(vdd)", path), frequency, start, stop))
+        if ripples[frequency] < 1e-4:
+            raise MeasureError(f"no supply ripple at {frequency:.4g} Hz")
+    paths = {"i": column(table, "v(if_ip)", path) - column(table, "v(if_in)", path),
+             "q": column(table, "v(if_qp)", path) - column(table, "v(if_qn)", path)}
+    rejections = {(name, frequency): decibels(ripples[frequency] / abs(tone(time, wave, frequency, start, stop)))
+                  for name, wave in paths.items() for frequency in tones}
+    worst = min(rejections, key=rejections.get)
+
+    # settling
+    # A drift of d over the window reads as d/pi at the lowest tone. That must stay settled_db below
+    # the ripple, 20 dB under the response that the limit allows.
+    offsets = [drift(time, wave, tones, start, stop) for wave in paths.values()]
+    bound = min(ripples.values()) * 10 ** (-PSRR["settled_db"] / 20) * math.pi
+    if max(map(abs, offsets)) > bound:
+        raise MeasureError(f"the bias has not settled: the differential offset moves {worst_signed(offsets) * 1e6:.1f} uV "
+                           f"over the window, against {bound * 1e6:.1f} uV")
+    common = sum(column(table, f"v(if_{port})", path) for port in ("ip", "in", "qp", "qn")) / 4
+    return {"psrr_db": rejections[worst], "psrr_worst_mhz": worst[1] / 1e6,
+            "offset_drift_uv": worst_signed(offsets) * 1e6, "offset_bound_uv": bound * 1e6,
+            "vlo_drift_mv": drift(time, column(table, "v(xdut.vlo)", path), tones, start, stop) * 1e3,
+            "vcg_drift_mv": drift(time, column(table, "v(xdut.vcg)", path), tones, start, stop) * 1e3,
+            "if_cm_drift_mv": drift(time, common, tones, start, stop) * 1e3}
 
 
 def read_parts(path):

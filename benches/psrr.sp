@@ -1,14 +1,25 @@
-Sumstack supply rejection: ripple at 1, 5 and 20 MHz on vdd, LO running, no RF
+Sumstack supply rejection: eight ripple tones from 1 to 20 MHz on vdd, LO running, no RF
 .include ../spice/rx_frontend.sp
 .include ../benches/lo_driver.sp
 
-.param flo=2.43e9 ripple_peak=5m
+.param flo=2.43e9 ripple_peak=8m
 
-* three ripple tones in series with the rail
+* The bias settles within 600 ns of the LO starting, most slowly through v_lo, which the LO
+* coupling capacitors pump until their charge matches the running LO.
+.param settle=600n
+
+* tones in series with the rail
+* Every tone makes whole periods in the 1 us window. Their phases keep the sum within 3.75 times
+* one tone, 30 mV at 8 mV each, which is small-signal at 1.08 V.
 vdc supply_a 0 {vdd}
-vr1 supply_b supply_a dc 0 sin(0 {ripple_peak} 1e6)
-vr5 supply_c supply_b dc 0 sin(0 {ripple_peak} 5e6)
-vr20 vdd supply_c dc 0 sin(0 {ripple_peak} 20e6)
+vr1 supply_b supply_a dc 0 sin(0 {ripple_peak} 1e6 0 0 270)
+vr2 supply_c supply_b dc 0 sin(0 {ripple_peak} 2e6 0 0 300)
+vr3 supply_d supply_c dc 0 sin(0 {ripple_peak} 3e6 0 0 90)
+vr5 supply_e supply_d dc 0 sin(0 {ripple_peak} 5e6 0 0 30)
+vr7 supply_f supply_e dc 0 sin(0 {ripple_peak} 7e6 0 0 90)
+vr10 supply_g supply_f dc 0 sin(0 {ripple_peak} 10e6 0 0 30)
+vr14 supply_h supply_g dc 0 sin(0 {ripple_peak} 14e6 0 0 270)
+vr20 vdd supply_h dc 0 sin(0 {ripple_peak} 20e6 0 0 330)
 vddlo vddlo 0 {vdd}
 
 xdut vdd 0 rf_in lo_ip lo_qp lo_in lo_qn if_ip if_in if_qp if_qn vdd 0 0 rx_frontend
@@ -22,15 +33,18 @@ cl_in if_in 0 1p
 cl_qp if_qp 0 1p
 cl_qn if_qn 0 1p
 
-.save v(vdd) v(if_ip) v(if_in) v(if_qp) v(if_qn)
-.tran 100p 1.05u 49n 10p
+* the window is the first 1 us saved
+* Keep the project's reltol of 1e-4. With 3e-4 the I and Q responses on one mismatch sample moved
+* by up to 9 dB against a run at 3e-5, while 1e-4 stayed within 1 dB.
+.save v(vdd) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(xdut.vlo) v(xdut.vcg)
+.tran 100p {settle+1u} {settle} 10p
 
 .control
 run
 * a 100 ps grid is plenty below 20 MHz and keeps the file small
-linearize v(vdd) v(if_ip) v(if_in) v(if_qp) v(if_qn)
+linearize v(vdd) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(xdut.vlo) v(xdut.vcg)
 set wr_singlescale wr_vecnames
-wrdata psrr.dat v(vdd) v(if_ip) v(if_in) v(if_qp) v(if_qn)
+wrdata psrr.dat v(vdd) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(xdut.vlo) v(xdut.vcg)
 quit
 .endc
 .end

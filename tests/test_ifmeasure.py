@@ -130,27 +130,70 @@ def test_compression_keeps_the_worst_signed_change(tmp_path, change_i, change_q,
 
 # supply rejection
 
-def psrr_case(folder, rejections):
-    time = uneven_time(49e-9, 1050e-9, step=100e-12)
-    ripple = 5e-3
-    supply = 1.2 + sum(cosine(time, ripple, frequency) for frequency in (1e6, 5e6, 20e6))
-    pairs = []
-    for path in ("i", "q"):
-        wave = sum(cosine(time, ripple * 10 ** (-rejections[(path, frequency)] / 20), frequency, 70)
-                   for frequency in (1e6, 5e6, 20e6))
-        pairs += [0.9 + wave / 2, 0.9 - wave / 2]
-    write_table(folder / "psrr.dat", {"time": time, "v(vdd)": supply, "v(if_ip)": pairs[0], "v(if_in)": pairs[1],
-                                      "v(if_qp)": pairs[2], "v(if_qn)": pairs[3]})
-    return ifmeasure.psrr(folder)["psrr_db"]
+TONES = (1e6, 2e6, 3e6, 5e6, 7e6, 10e6, 14e6, 20e6)
 
 
-def test_psrr_takes_the_least_rejection_of_either_path(tmp_path):
-    rejections = {(path, frequency): 50.0 for path in "iq" for frequency in (1e6, 5e6, 20e6)}
-    rejections["q", 5e6] = 38.0
-    rejections["i", 20e6] = 41.0
-    assert psrr_case(tmp_path, rejections) == pytest.approx(38.0, abs=0.05)
-    rejections["q", 5e6], rejections["i", 20e6] = 41.0, 38.0
-    assert psrr_case(tmp_path, rejections) == pytest.approx(38.0, abs=0.05)
+def psrr_case(folder, rejections, slopes=None, ripple=8e-3):
+    """rejections: dB for each (path, tone); slopes: V/s of a slow drift on each named wave."""
+    slopes = slopes or {}
+    time = uneven_time(99e-9, 1100e-9, step=100e-12)
+    supply = 1.2 + sum(cosine(time, ripple, frequency, 30 * index) for index, frequency in enumerate(TONES))
+
+    def wave(name, level, gains):
+        tones = sum(cosine(time, ripple * gain, frequency, 30 * index + 70) for index, (frequency, gain) in enumerate(zip(TONES, gains)))
+        return level + tones + slopes.get(name, 0) * (time - 600e-9)
+
+    columns = {"time": time, "v(vdd)": supply}
+    for path, level in (("i", 2e-3), ("q", -3e-3)):
+        difference = wave(path, level, [10 ** (-rejections.get((path, frequency), 60.0) / 20) for frequency in TONES])
+        common = wave("cm", 0.9, [1.0] * len(TONES))
+        columns[f"v(if_{path}p)"], columns[f"v(if_{path}n)"] = common + difference / 2, common - difference / 2
+    columns["v(xdut.vlo)"] = wave("vlo", 0.70, [0.2] * len(TONES))
+    columns["v(xdut.vcg)"] = wave("vcg", 0.78, [0.3] * len(TONES))
+    write_table(folder / "psrr.dat", columns)
+    return ifmeasure.psrr(folder)
+
+
+@pytest.mark.parametrize("worse, better, tone_mhz", [(("q", 5e6), ("i", 20e6), 5), (("i", 20e6), ("q", 5e6), 20), (("i", 1e6), ("q", 14e6), 1)])
+def test_psrr_takes_the_least_rejection_of_either_path(tmp_path, worse, better, tone_mhz):
+    figures = psrr_case(tmp_path, {worse: 38.0, better: 41.0})
+    assert figures["psrr_db"] == pytest.approx(38.0, abs=0.05)
+    assert figures["psrr_worst_mhz"] == tone_mhz
+
+
+def test_psrr_is_referred_to_the_supply_ripple(tmp_path):
+    # the same responses against half the ripple read 6 dB less
+    full = psrr_case(tmp_path, {("i", 3e6): 45.0})["psrr_db"]
+    assert full == pytest.approx(45.0, abs=0.05)
+    time = ifmeasure.read_table(tmp_path / "psrr.dat")
+    time["v(vdd)"] = 1.2 + (time["v(vdd)"] - 1.2) / 2
+    write_table(tmp_path / "psrr.dat", time)
+    assert ifmeasure.psrr(tmp_path)["psrr_db"] == pytest.approx(45.0 - 6.02, abs=0.05)
+
+
+def test_psrr_drift_figures(tmp_path):
+    # a ramp of s V/s moves s * 1 us over the window
+    figures = psrr_case(tmp_path, {}, slopes={"i": 20.0, "q": -30.0, "vlo": -2e3, "vcg": 500.0, "cm": 1e3})
+    assert figures["offset_drift_uv"] == pytest.approx(-30.0, abs=0.3)
+    assert figures["vlo_drift_mv"] == pytest.approx(-2.0, abs=0.01)
+    assert figures["vcg_drift_mv"] == pytest.approx(0.5, abs=0.01)
+    assert figures["if_cm_drift_mv"] == pytest.approx(1.0, abs=0.01)
+    assert figures["offset_bound_uv"] == pytest.approx(8e-3 * 10 ** (-55 / 20) * math.pi * 1e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("path", ["i", "q"])
+def test_psrr_fails_while_the_bias_settles(tmp_path, path):
+    # 50 uV over the window is past the bound of 45 uV at 8 mV of ripple, and 40 uV is not
+    assert psrr_case(tmp_path, {}, slopes={path: -40.0})["offset_drift_uv"] == pytest.approx(-40.0, abs=0.3)
+    with pytest.raises(ifmeasure.MeasureError, match="not settled"):
+        psrr_case(tmp_path, {}, slopes={path: -50.0})
+
+
+def test_psrr_fails_on_a_short_file(tmp_path):
+    psrr_case(tmp_path, {})
+    lines = (tmp_path / "psrr.dat").read_text().splitlines()
+    (tmp_path / "psrr.dat").write_text("\n".join(lines[: len(lines) * 9 // 10]) + "\n")
+    assert run_script("psrr", tmp_path).returncode == 1
 
 
 # noise
@@ -287,20 +330,23 @@ def test_truncated_input_fails_with_no_figure(tmp_path):
     assert "=" not in done.stdout
 
 
-def test_missing_column_fails(tmp_path):
-    psrr_case(tmp_path, {(path, frequency): 50.0 for path in "iq" for frequency in (1e6, 5e6, 20e6)})
+@pytest.mark.parametrize("name", ["v(vdd)", "v(xdut.vlo)"])
+def test_missing_column_fails(tmp_path, name):
+    psrr_case(tmp_path, {})
     lines = (tmp_path / "psrr.dat").read_text().splitlines()
-    lines[0] = lines[0].replace("v(vdd)", "v(vcc)")
+    lines[0] = lines[0].replace(name, "v(other)")
     (tmp_path / "psrr.dat").write_text("\n".join(lines) + "\n")
     assert run_script("psrr", tmp_path).returncode == 1
 
 
 def test_missing_ripple_fails(tmp_path):
-    psrr_case(tmp_path, {(path, frequency): 50.0 for path in "iq" for frequency in (1e6, 5e6, 20e6)})
+    psrr_case(tmp_path, {})
     table = ifmeasure.read_table(tmp_path / "psrr.dat")
-    table["v(vdd)"] = np.full_like(table["v(vdd)"], 1.2)
+    table["v(vdd)"] = 1.2 + cosine(table["time"], 8e-3, 5e6)
     write_table(tmp_path / "psrr.dat", table)
-    assert run_script("psrr", tmp_path).returncode == 1
+    done = run_script("psrr", tmp_path)
+    assert done.returncode == 1
+    assert "no supply ripple" in done.stderr
 
 
 def test_printed_figures(tmp_path):

@@ -16,7 +16,7 @@ SOURCE_OHMS = 50.0
 CHAIN = {"file": "chain.dat", "window": (50e-9, 150e-9), "rf": 2.44e9, "if": 10e6, "spurs": (40e6, 50e6, 60e6)}
 COMPRESSION = {"file": "compression.dat", "windows": ((50e-9, 150e-9), (200e-9, 300e-9)), "rf": 2.44e9, "if": 10e6}
 # the psrr window opens at the first point that the deck saves
-PSRR = {"file": "psrr.dat", "window": 1e-6, "tones": (1e6, 2e6, 3e6, 5e6, 7e6, 10e6, 14e6, 20e6), "settled_db": 55}
+PSRR = {"file": "psrr.dat", "window": 1e-6, "tones": (1e6, 2e6, 3e6, 5e6, 7e6, 10e6, 14e6, 20e6), "vlo_drift": 0.3e-3}
 NOISE = {"states": ("ip", "qp", "in", "qn"), "rf": 2.44e9, "if": 10e6}
 
 
@@ -135,18 +135,39 @@ def compression(folder):
 
 
 def drift(time, values, frequencies, start, stop):
-    """Change over [start, stop] of the straight line fitted to a waveform together with the given tones."""
-    inside = (time >= start) & (time <= stop)
-    t = time[inside]
-    if len(t) < 4 * len(frequencies) + 4:
-        raise MeasureError(f"too few points between {start:.4g} and {stop:.4g} s to fit a drift")
-    # each point weighs as the time that it stands for, as in a trapezoidal integral
-    weights = np.sqrt(np.gradient(t))
-    basis = [np.ones_like(t), (t - (start + stop) / 2) / (stop - start)]
+    """Change over [start, stop] of the straight line that best fits a waveform together with the given tones.
+
+    The fit is taken over continuous time, with the waveform piecewise-linear between its points, so
+    that the LO's ripple, however coarsely sampled, moves it by no more than about 100 / (2 pi f_LO T)
+    of the ripple's amplitude.
+    """
+    if time[0] > start + 1e-15 or time[-1] < stop - 1e-15:
+        raise MeasureError(f"the data ({time[0]:.4g} to {time[-1]:.4g} s) does not cover the window {start:.4g} to {stop:.4g} s")
+    length = stop - start
+    middle = (start + stop) / 2
+
+    # projections of the waveform on the line and on each tone, exact for straight segments
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    r = (t - middle) / length
+    h = np.diff(t)
+    projections = [np.sum(h * (v[:-1] + v[1:]) / 2),
+                   np.sum(h * (2 * v[:-1] * r[:-1] + v[:-1] * r[1:] + v[1:] * r[:-1] + 2 * v[1:] * r[1:]) / 6)]
     for frequency in frequencies:
-        basis += [np.cos(2 * math.pi * frequency * t), np.sin(2 * math.pi * frequency * t)]
-    solution = np.linalg.lstsq(np.array(basis).T * weights[:, None], values[inside] * weights, rcond=None)[0]
-    return float(solution[1])
+        amplitude = tone(time, values, frequency, start, stop) * length / 2
+        projections += [amplitude.real, -amplitude.imag]
+
+    # the basis functions are smooth, so a fine even grid gives their products
+    grid = np.linspace(start, stop, 20001)
+    basis = [np.ones_like(grid), (grid - middle) / length]
+    for frequency in frequencies:
+        basis += [np.cos(2 * math.pi * frequency * grid), np.sin(2 * math.pi * frequency * grid)]
+    basis = np.array(basis)
+    weights = np.full(len(grid), length / (len(grid) - 1))
+    weights[[0, -1]] /= 2
+    gram = (basis * weights) @ basis.T
+    return float(np.linalg.solve(gram, np.array(projections))[1])
 
 
 def psrr(folder):
@@ -168,17 +189,16 @@ def psrr(folder):
     worst = min(rejections, key=rejections.get)
 
     # settling
-    # A drift of d over the window reads as d/pi at the lowest tone. That must stay settled_db below
-    # the ripple, 20 dB under the response that the limit allows.
-    offsets = [drift(time, wave, tones, start, stop) for wave in paths.values()]
-    bound = min(ripples.values()) * 10 ** (-PSRR["settled_db"] / 20) * math.pi
-    if max(map(abs, offsets)) > bound:
-        raise MeasureError(f"the bias has not settled: the differential offset moves {worst_signed(offsets) * 1e6:.1f} uV "
-                           f"over the window, against {bound * 1e6:.1f} uV")
+    # v_lo settles last after the LO starts. On the first mismatch sample the differential offsets
+    # moved about 0.15 uV for each uV of v_lo, so a 0.3 mV drift reads as about 14 uV at the lowest
+    # tone, 20 dB under the response that the limit allows with 8 mV of ripple.
+    vlo_drift = drift(time, column(table, "v(xdut.vlo)", path), tones, start, stop)
+    if abs(vlo_drift) > PSRR["vlo_drift"]:
+        raise MeasureError(f"the bias has not settled: v_lo moves {vlo_drift * 1e3:.3f} mV over the window, "
+                           f"against {PSRR['vlo_drift'] * 1e3:.3f} mV")
     common = sum(column(table, f"v(if_{port})", path) for port in ("ip", "in", "qp", "qn")) / 4
     return {"psrr_db": rejections[worst], "psrr_worst_mhz": worst[1] / 1e6,
-            "offset_drift_uv": worst_signed(offsets) * 1e6, "offset_bound_uv": bound * 1e6,
-            "vlo_drift_mv": drift(time, column(table, "v(xdut.vlo)", path), tones, start, stop) * 1e3,
+            "vlo_drift_mv": vlo_drift * 1e3,
             "vcg_drift_mv": drift(time, column(table, "v(xdut.vcg)", path), tones, start, stop) * 1e3,
             "if_cm_drift_mv": drift(time, common, tones, start, stop) * 1e3}
 

@@ -4,9 +4,8 @@ Sumstack supply rejection: eight ripple tones from 1 to 20 MHz on vdd, LO runnin
 
 .param flo=2.43e9 ripple_peak=8m
 
-* The bias settles within 600 ns of the LO starting, most slowly through v_lo, which the LO
-* coupling capacitors pump until their charge matches the running LO.
-.param settle=600n
+* v_lo settles last after the LO starts, and the measure checks that it has
+.param settle=400n
 
 * tones in series with the rail
 * Every tone makes whole periods in the 1 us window. Their phases keep the sum within 3.75 times

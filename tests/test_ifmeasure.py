@@ -173,20 +173,28 @@ def test_psrr_is_referred_to_the_supply_ripple(tmp_path):
 
 def test_psrr_drift_figures(tmp_path):
     # a ramp of s V/s moves s * 1 us over the window
-    figures = psrr_case(tmp_path, {}, slopes={"i": 20.0, "q": -30.0, "vlo": -2e3, "vcg": 500.0, "cm": 1e3})
-    assert figures["offset_drift_uv"] == pytest.approx(-30.0, abs=0.3)
-    assert figures["vlo_drift_mv"] == pytest.approx(-2.0, abs=0.01)
-    assert figures["vcg_drift_mv"] == pytest.approx(0.5, abs=0.01)
-    assert figures["if_cm_drift_mv"] == pytest.approx(1.0, abs=0.01)
-    assert figures["offset_bound_uv"] == pytest.approx(8e-3 * 10 ** (-55 / 20) * math.pi * 1e6, rel=1e-3)
+    figures = psrr_case(tmp_path, {}, slopes={"vlo": -200.0, "vcg": 500.0, "cm": 1e3})
+    assert figures["vlo_drift_mv"] == pytest.approx(-0.2, abs=0.002)
+    assert figures["vcg_drift_mv"] == pytest.approx(0.5, abs=0.002)
+    assert figures["if_cm_drift_mv"] == pytest.approx(1.0, abs=0.002)
 
 
-@pytest.mark.parametrize("path", ["i", "q"])
-def test_psrr_fails_while_the_bias_settles(tmp_path, path):
-    # 50 uV over the window is past the bound of 45 uV at 8 mV of ripple, and 40 uV is not
-    assert psrr_case(tmp_path, {}, slopes={path: -40.0})["offset_drift_uv"] == pytest.approx(-40.0, abs=0.3)
-    with pytest.raises(ifmeasure.MeasureError, match="not settled"):
-        psrr_case(tmp_path, {}, slopes={path: -50.0})
+@pytest.mark.parametrize("degrees", [0, 40, 90])
+def test_drift_of_a_known_ramp_under_the_lo_ripple(degrees):
+    # v_lo with 1 mV of LO at 2.43 GHz seen on a 100 ps grid and 1 mV at each tone
+    time = np.arange(0, 10001) * 100e-12 + 600e-9
+    wave = 0.7 + cosine(time, 1e-3, 2.43e9, degrees) + 200.0 * (time - 1.1e-6)
+    wave += sum(cosine(time, 1e-3, frequency, 20 * index) for index, frequency in enumerate(TONES))
+    assert ifmeasure.drift(time, wave, TONES, 600e-9, 1600e-9) == pytest.approx(0.2e-3, abs=0.01e-3)
+
+
+@pytest.mark.parametrize("slope, settled", [(-250.0, True), (-350.0, False), (350.0, False)])
+def test_psrr_fails_while_v_lo_settles(tmp_path, slope, settled):
+    if settled:
+        assert psrr_case(tmp_path, {}, slopes={"vlo": slope})["vlo_drift_mv"] == pytest.approx(-0.25, abs=0.002)
+    else:
+        with pytest.raises(ifmeasure.MeasureError, match="not settled"):
+            psrr_case(tmp_path, {}, slopes={"vlo": slope})
 
 
 def test_psrr_fails_on_a_short_file(tmp_path):

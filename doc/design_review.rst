@@ -51,3 +51,65 @@ The plan was given, with the specification alone, to reviewers who had no part i
      - minor
      - x at least 0.22 V with the RF dip included, gate-side headroom line for v_cg
      - compression bench at the slow corner; the operating-point printout of x and of each stacked V_DS less V_DS,sat at the slow corner is listed in signoff/pending
+
+Review of the first cut
+-----------------------
+
+The first cut was read again, netlist by netlist and bench by bench, and single benches were run at one corner each, including crossings of the specification's ranges that the sign-off does not run. Two scratch studies ran the crossings and the mismatch samples with groups of devices switched off. A second reading of the plan added two cases. Each finding below was simulated, and each fix was shown by a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - at ss, -20 C and 1.32 V with lob1:0 = 11 the switch gates reach 1.81 V with the first pulse after an idle LO, over the 1.5 V of the design and the model card's 1.6 V, because v_lo follows x + V_th while the gate swing grows with the LO supply
+     - serious
+     - gate swing cut to about 0.46 of the LO supply by the coupling capacitor, switches widened to 120 um for their on-drop, and loop B's target lowered at the slow corner
+     - rows gate_rating_bulk and gate_rating_source at that crossing, gate_peak at every corner, all counting the first pulse
+   * - the psrr bench opens its window while v_lo is still falling 30 mV after the LO starts, and reads the drift of a mismatch sample's offset as a 1 MHz tone
+     - serious
+     - v_lo driven from a 30 uA diode behind 1 kohm, which settles in about 10 ns, the bench's window opened after settling with the drift printed and held, and eight tones from 1 to 20 MHz in one window
+     - psrr bench (rows psrr and psrr_mismatch), row bias_settled on the chain
+   * - the stack current follows the rail at 10 mA/V near 5 MHz, because loop A's Miller OTA lets v_gn follow vdd above its crossover, so the split imbalance of a TIA pair turns the ripple differential
+     - serious
+     - loop A's amplifier made a folded cascode whose only high-impedance node is loaded to vss, and loop A's reference node held to vdd by a capacitor
+     - rows psrr and psrr_mismatch
+   * - the bench's minimum-length LO inverters carry 93 % of the I/Q gain variance and 85 % of the phase variance, 1.12 dB and -5.5 degrees at 3 sigma
+     - serious
+     - the LO driver sized as a matched LO chain (first stage at 0.3 um, output stage at 0.26 um), driven without breakpoints, and the SoC's pulse-width and skew budget stated as the LO input requirement
+     - rows iq_gain_mismatch and iq_phase_mismatch on the extracted core
+   * - s11, stability and startup leave the LO ports at their bias, so all four switches sit at v_lo, node x falls to 0.155 V and the LNA is in triode
+     - serious
+     - one LO state held at the running gate levels, and the IF ports tied so that each load carries a quarter of the stack current; S11 checked once against the reflected wave of a running chain
+     - s11, stability and startup benches, and a chain run at tt recorded in the design notes
+   * - while running, the LNA's V_DS less V_DSAT dips to -19 mV at the fast corner, because loop B's diode target falls with V_th while V_DSAT rises
+     - serious
+     - loop B's target made of a PTAT part and 0.39 of a diode's V_GS, and the CG devices widened to 640 um for room at ff, 85 C, 1.08 V
+     - rows lna_headroom at every corner, lna_headroom_fast_low at ff, 1.08 V, lna_headroom_slow_high at ss, -20 C, 1.32 V
+   * - the startup row passes with the start-up device removed, because a supply ramp kicks the reference out of its zero-current state
+     - serious
+     - every startup run also starts once from the zero-current state with the supply up
+     - row startup, and the planted fault startup_device_removed
+   * - the rows divide the IF by the measured v(rf_in), which sits up to 0.8 dB from half the source EMF at the crossings
+     - minor
+     - the rows keep the specification's definition, and the chain prints the gain against half the EMF beside it
+     - chain bench (cg_i_emf_db, cg_q_emf_db)
+   * - on a fresh machine ``make test`` fails without pytest, and ``make chain`` runs twenty chains with mismatch for eight minutes and exits with an error
+     - minor
+     - ``make test`` installs what the tests import, and ``make chain`` runs the nominal chain at tt once
+     - .ci/run, which runs ``make test`` in a clone with an empty HOME
+   * - with the LO idle all four switches sit at v_lo, so S11 and start-up are judged with the LNA in triode (second reading of the plan)
+     - serious
+     - the same as the held-LO repair above
+     - s11 and startup benches
+   * - switch gates over their rating at slow, cold and high supply with the highest lob code and the first pulse after an idle LO, which no locked corner shows (second reading of the plan)
+     - serious
+     - the same as the gate-rating repair above
+     - rows gate_rating_bulk and gate_rating_source
+   * - Magic extracts every finger as its own transistor, so a chain run on the extracted core costs about 1270 CPU seconds against 155 s on the schematic
+     - serious
+     - the extraction reduced by merging parallel fingers back into the schematic's multi-finger devices, floating nets removed by the star-mesh transform and parallel capacitors summed, all of Magic's wiring capacitance kept
+     - tests of the reduction, and the pex check of both configurations

@@ -17,9 +17,9 @@ xmcp vcp nb vss vss sg13_lv_nmos w=20u l=1u ng=2        $ runs from nb, so the s
 xdcp vcp vcp vdd vdd sg13_lv_pmos w=1u l=4u             $ about vdd - 0.85 v
 
 * start-up
-xs1 st vss vdd vdd sg13_lv_pmos w=0.5u l=40u            $ below 1 uA, well under what xs2 sinks
+xs1 st vss vdd vdd sg13_lv_pmos w=0.5u l=20u            $ about 1 uA, holds xs3 on until the reference is near its current
 xs2 st nb vss vss sg13_lv_nmos w=10u l=1u
-xs3 pb st nb vss sg13_lv_nmos w=1u l=1u                 $ injects into nb while st is high
+xs3 pb st nb vss sg13_lv_nmos w=4u l=1u                 $ injects into nb while st is high
 
 * nmos mirror reference
 xm5 d5 pb vdd vdd sg13_lv_pmos w=16u l=2u ng=4          $ 10 uA

@@ -11,8 +11,8 @@ xm3 d2 d2 vss vss sg13_lv_nmos w=2u l=1u               $ narrow load, strong inv
 xm4 o1 d2 vss vss sg13_lv_nmos w=2u l=1u
 
 * output stage
-xm5 out o1 vss vss sg13_lv_nmos w=3u l=1u               $ 1.5 times m4 for 15 uA at balance
-xm6 out ibias vdd vdd sg13_lv_pmos w=24u l=1u ng=6      $ 15 uA
+xm5 out o1 vss vss sg13_lv_nmos w=9u l=1u ng=3          $ 4.5 times m4 for 45 uA at balance
+xm6 out ibias vdd vdd sg13_lv_pmos w=72u l=1u ng=18     $ 45 uA slews v_cg and the cg gates up in 0.2 us at start-up
 
 * compensation
 xrz o1 cz vss rsil w=0.5u l=350u b=0                    $ 5 kohm, zero above the crossover

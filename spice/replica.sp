@@ -11,7 +11,7 @@ xlna xrep vgn vss vss sg13_lv_nmos w=15.625u l=0.13u ng=2   $ 1/16 of the lna
 
 * loop a reference drop
 xrref vdd ref vss rsil w=2u l=3550u b=0                 $ 12.4 kohm at 20 uA, 3.0 mA in the stack at tt
-xcref vdd ref cap_cmim w=81.5u l=81.5u                  $ 10 pF holds ref to vdd above 1 MHz, where the reference current ripples
+xcref vdd ref cap_cmim w=40.8u l=40.8u                  $ 2.5 pF holds ref to vdd above 5 MHz, where the reference current ripples; more slows the start-up
 
 * loop b target
 * The target follows the lna's v_dsat, which rises from slow and cold to fast and hot.

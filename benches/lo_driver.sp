@@ -1,15 +1,16 @@
-.subckt lo_driver vddlo vss lo_ip lo_qp lo_in lo_qn flo=2.43e9 duty=0.227 edge=40p q_width=0 q_skew=0 cap_w=8.8u cap_l=8.8u
+.subckt lo_driver vddlo vss lo_ip lo_qp lo_in lo_qn flo=2.43e9 duty=0.227 edge=40p q_width=0 q_skew=0 cap_w=8.8u cap_l=8.8u start=0
 
 * 25 % phases from the soc's pulse generator
 * each phase is the product of two tanh edges of the lo phase, so the source has no breakpoints
 * and the solver never drops to first order at a corner. q_width widens and q_skew delays
 * both q pulses, for the lo input requirement runs. duty is below 25 % because the two
-* stages widen the pulse by about 11 ps.
+* stages widen the pulse by about 11 ps. The lo stays idle, every phase low, until start,
+* which should fall in a gap between pulses, at an eighth of a period after a whole one.
 .param sharp={0.3501409 / (flo * edge)} halfi={3.141592653589793 * duty} halfq={3.141592653589793 * (duty + q_width * flo)}
-bip pip vss v=0.25 * v(vddlo, vss) * (1 + tanh({sharp} * sin(2 * pi * {flo} * time + {halfi}))) * (1 + tanh({sharp} * sin({halfi} - 2 * pi * {flo} * time)))
-bqp pqp vss v=0.25 * v(vddlo, vss) * (1 + tanh({sharp} * sin(2 * pi * {flo} * (time - {q_skew}) - pi / 2 + {halfq}))) * (1 + tanh({sharp} * sin({halfq} - 2 * pi * {flo} * (time - {q_skew}) + pi / 2)))
-bin pin vss v=0.25 * v(vddlo, vss) * (1 + tanh({sharp} * sin(2 * pi * {flo} * time - pi + {halfi}))) * (1 + tanh({sharp} * sin({halfi} - 2 * pi * {flo} * time + pi)))
-bqn pqn vss v=0.25 * v(vddlo, vss) * (1 + tanh({sharp} * sin(2 * pi * {flo} * (time - {q_skew}) - 3 * pi / 2 + {halfq}))) * (1 + tanh({sharp} * sin({halfq} - 2 * pi * {flo} * (time - {q_skew}) + 3 * pi / 2)))
+bip pip vss v=(time >= {start} ? 0.25 : 0) * v(vddlo, vss) * (1 + tanh({sharp} * sin(2 * pi * {flo} * time + {halfi}))) * (1 + tanh({sharp} * sin({halfi} - 2 * pi * {flo} * time)))
+bqp pqp vss v=(time >= {start} ? 0.25 : 0) * v(vddlo, vss) * (1 + tanh({sharp} * sin(2 * pi * {flo} * (time - {q_skew}) - pi / 2 + {halfq}))) * (1 + tanh({sharp} * sin({halfq} - 2 * pi * {flo} * (time - {q_skew}) + pi / 2)))
+bin pin vss v=(time >= {start} ? 0.25 : 0) * v(vddlo, vss) * (1 + tanh({sharp} * sin(2 * pi * {flo} * time - pi + {halfi}))) * (1 + tanh({sharp} * sin({halfi} - 2 * pi * {flo} * time + pi)))
+bqn pqn vss v=(time >= {start} ? 0.25 : 0) * v(vddlo, vss) * (1 + tanh({sharp} * sin(2 * pi * {flo} * (time - {q_skew}) - 3 * pi / 2 + {halfq}))) * (1 + tanh({sharp} * sin({halfq} - 2 * pi * {flo} * (time - {q_skew}) + 3 * pi / 2)))
 
 * first stage
 * l = 0.3 um because its slow edges carry most of the pulse width error, and the pmos drive

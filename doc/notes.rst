@@ -72,6 +72,44 @@ Start-up device not exercised
 Stack current over corners
    The constant-gm reference moves as delta V / R, so the stack runs at about 2.4 mA at the slow corner and 3.8 mA at the fast one (-20 % and +26 %). The plan relies on this law to keep G_m R_L constant. The power row at the fast process corner is the one that it threatens.
 
+Mismatch
+--------
+
+I/Q mismatch by device group
+   Mismatch was switched off by group in scratch copies of the deck that `signoff sim signoff/rx.toml chain --corner tt --samples 10` wrote at commit b820f90 (seeds 1 to 10, reltol = 1e-4). A switched-off device got mm_ok = 0 and a grounded dummy of the same kit device with mismatch on, so every other device kept its draw. Only the switched-off devices drawn before the last device left on need a dummy, and dummies on every device doubled the run time. The bench's LO driver carried 93 % of the I/Q gain variance and 85 % of the phase variance, and the CG devices carried nearly all of the core's share.
+
+   ==========================  ==========  ===========  ===============  ================
+   Group                       Gain share  Phase share  Gain, 3 sigma    Phase, 3 sigma
+   ==========================  ==========  ===========  ===============  ================
+   every device on             100 %       100 %        1.12 dB          -5.53 deg
+   LO driver (off)             93 %        85 %         -0.31 dB (off)   -1.85 deg (off)
+   CG devices (alone)          7.7 %       12.4 %       -0.31 dB         -1.86 deg
+   switches, gate resistors    0.9 %       1.7 %        -0.10 dB         0.74 deg
+   R_L and C_L                 0.5 %       1.2 %        -0.11 dB         0.54 deg
+   LNA, R_g, C_in, C_x         0.7 %       0.9 %        -0.12 dB         -0.59 deg
+   bias, replica and loops     0.8 %       1.2 %        -0.11 dB         0.56 deg
+   low-gain PMOS and resistors 0.2 %       1.0 %        -0.08 dB         -0.54 deg
+   ==========================  ==========  ===========  ===============  ================
+
+   A 3 sigma figure is the mean plus or minus three sample sigmas, as the sign-off states it. The driver's row is the run with the driver's mismatch off, every other row the run with only that group on (the low-gain group from seeds 1 to 9). Groups that hold no matched pair still read about 0.1 dB and 0.6 degree, which is the spread that any small disturbance of the run gives these figures.
+
+Minimum-length devices on timing and splitting paths
+   The kit's MOS mismatch includes a length sigma of 2 nm that does not shrink with area. At 0.13 um it moves the drive current of an sg13_lv PMOS by 2.2 % and of an NMOS by 0.3 %, and at 0.26 um by 0.65 % and 0.3 % (operating points at a gate voltage of 1.2 V). It also moves the gate voltage of a CG device at 3 mA by 1.7 mV at 0.13 um and by 0.35 mV at 0.26 um, because the reverse short-channel effect is steep near the minimum length. The first cut's driver inverters and CG devices were all at 0.13 um.
+
+LO driver
+   The bench's LO driver stands for the SoC's LO chain. Its ideal 25 % phases are the product of two tanh edges of the LO phase (40 ps, 10 to 90 %), so the source has no breakpoints. Two inverters follow, the first at l = 0.3 um (32/16 um) and the output stage at l = 0.26 um (64/32 um). With the first cut's series cap_cmim of 13.3 by 13.3 um the pulses at the switch gates were 104.7 ps wide at half swing (105.5 ps in the first cut), the on level 1.300 V (1.369 V) and the swing 0.837 V pp (0.841 V). The capacitor is now 8.8 by 8.8 um for the gate rating (see above). Over seeds 1 to 10 with the driver's mismatch alone, the Q pulses differ in width from the I pulses by 0.79 ps (sigma) and are skewed by 0.33 ps, against 1.46 and 1.41 ps for the first cut's driver.
+
+   The first stage carries most of the width error because its edges are the slowest in the chain. A stronger first stage cut the error further but kicked the output node below ground and raised the gate swing over the first cut's, so it was not kept.
+
+DC offset read as I/Q mismatch
+   A pulse width difference within an I or Q pair unbalances the DC currents of its two TIAs (about 2.9 mV of IF offset per picosecond, from 3 mA, 400 ohm and the 411.5 ps period). The offset follows the stack current, which is still settling when the window opens at 50 ns, and a drift in a window of one IF period reads as part of the 10 MHz tone. First-cut seed 7, run to 350 ns, reads an I/Q gain of 0.77, 0.16, 0.33 and 0.12 dB in the windows from 50, 100, 150 and 250 ns, while its offsets are 4.5 mV on I and 7.3 mV on Q. The measured sensitivities to pulse width and skew account for about 0.28 dB of the first cut's 1.12 dB, so most of the driver's share of the gain variance is this drift.
+
+Solver tolerance of the chain
+   With the breakpoint-free LO drive a looser reltol was tried on mismatch seeds 2 and 9, with and without the 20 mV ripple, against reltol = 1e-4. The I/Q figures moved by up to 0.87 degree at 2e-4 and by up to 0.30 dB and 1.03 degrees at 3e-4, which is more than a tenth of their margins. chgtol = 1e-13 saved no time and moved them by 0.17 dB and 1.3 degrees, and trtol = 20 moved the nominal gain by 0.2 dB. The chain keeps the project's reltol = 1e-4, and a run at tt costs about 112 CPU-s against 155 s with the pulse drive.
+
+CG device length
+   CG devices of 320/0.26 um (32 fingers) with a replica CG device of 20/0.26 um read 0.27 dB and -0.84 degree (3 sigma, tt, seeds 1 to 10, scratch runs on the first cut's core with the new driver) against 0.40 dB and -0.91 degree with 480/0.13 um. The change was not made. With v_lo settling in 10 ns the drift of the offsets no longer reads as I/Q mismatch, and the drawn core with 640/0.13 um CG devices reads -0.13 dB and 1.17 degrees (3 sigma of the 10 samples, extracted, ``signoff sim signoff/rx.toml chain --corner tt --samples 10`` at commit 6b01d82), while a longer CG device would have taken the room that the fast corner at 1.08 V needs (its saturation voltage rises with L at the same width).
+
 Benches
 -------
 
@@ -229,7 +267,16 @@ LNA source path too narrow
    The LNA source first left through two 1.2 um metal3 stubs and a 1 um metal4 track, which carry the whole stack current (3.8 mA at the fast corner). The stubs are now 2 um wide and the src track 3.6 um, over the vss rail.
 
 Chain CPU time on the extracted core
-   Magic extracts every finger as a device of its own, so the extracted core holds 385 transistors and 505 wiring capacitors, against 13 transistors in the schematic of the core. The chain bench at tt takes about 1270 CPU seconds on the extracted core, against 155 s on the schematic, and the three corners of the core's sign-off took 69.6 CPU minutes in all.
+   Magic extracts every finger as a device of its own, so the first drawing's extraction held 385 transistors and 505 wiring capacitors, against 13 transistors in the schematic of the core. The chain bench at tt took about 1270 CPU seconds on it, against 155 s on the schematic, and the three corners of the core's sign-off took 69.6 CPU minutes in all. ``make extract`` now reduces Magic's netlist with ``layout/reduce.py`` before anything simulates it: the parallel fingers of each device are merged back into the schematic's multi-finger device (summed width, junction areas and perimeters, ng the finger count, and the schematic's instance name and orientation), the 56 floating nets between resistor segments are removed by the star-mesh transform, capacitors between the same nets are summed, and those under 1 aF are dropped (0.01 fF in all). The same first drawing then simulated 40 ns of the chain in 49 CPU seconds against 42 s for the schematic and 80 s with the fingers merged but every capacitor kept. The reduced netlist passes the sign-off's pex check, which holds it to the schematic and to Magic's capacitance.
+
+Fingers simulated one by one
+   Simulated finger by finger, the kit's model gives a device more gate capacitance at 2.44 GHz than the same device with ng fingers, although the two agree at the operating point (the LNA: 399 fF against 303 fF, with identical current and g_m). On the first drawing the chain at tt read 22.05 dB with the fingers one by one and 22.87 dB with them merged. The reduced netlist keeps each device as the schematic and the kit's multi-finger model describe it, so that the drawn core is judged on the same device model as the schematic it was designed on.
+
+Input match moved by the drawn core
+   With the schematic's L_g = 9.5 nH and L_s = 0.6 nH the extracted core gave S11 = -8.0 dB at tt, over the limit, because the drawn gate, source and node x carry more capacitance than the estimates (23 to 51 fF against 15 fF). A held-state sweep of L_g, L_s and L_x on the extracted core chose L_g = 11.5 nH and L_s = 0.45 nH, and L_x stays at 4.6 nH. S11 is now -15.1 dB at the fast corner and the chain's gain at tt 24.7 dB.
+
+Core resized after the first drawing
+   The switches grew to 120 um and the CG devices to 640 um for the gate rating and for the room at the fast corner (see above). The quads moved to a 20 um column pitch, and the low-gain switches keep their own 16 um pitch, because on the quads' pitch their row ran past the h and gain tracks and left a switch unconnected (LVS found one PMOS gate off the gain net) and a via outside its metal4 end (M4.c1).
 
 Kit LVS deck
    ``make kit-lvs`` runs the kit's own KLayout LVS deck once on ``build/rx_core.gds``, outside CI::

@@ -4,13 +4,14 @@
 * each phase is the product of two tanh edges of the lo phase, so the source has no breakpoints
 * and the solver never drops to first order at a corner. q_width widens and q_skew delays
 * both q pulses, for the lo input requirement runs. duty is below 25 % because the two
-* stages widen the pulse by about 11 ps. The lo stays idle, every phase low, until start,
-* which should fall in a gap between pulses, at an eighth of a period after a whole one.
+* stages widen the pulse by about 11 ps. The lo stays idle, every phase low, until about
+* 1 ns before start, and then swells to its full level by start. One phase is always
+* partly on, so a hard start would be a step that the solver can fail on.
 .param sharp={0.3501409 / (flo * edge)} halfi={3.141592653589793 * duty} halfq={3.141592653589793 * (duty + q_width * flo)}
-bip pip vss v=(time >= {start} ? 0.25 : 0) * v(vddlo, vss) * (1 + tanh({sharp} * sin(2 * pi * {flo} * time + {halfi}))) * (1 + tanh({sharp} * sin({halfi} - 2 * pi * {flo} * time)))
-bqp pqp vss v=(time >= {start} ? 0.25 : 0) * v(vddlo, vss) * (1 + tanh({sharp} * sin(2 * pi * {flo} * (time - {q_skew}) - pi / 2 + {halfq}))) * (1 + tanh({sharp} * sin({halfq} - 2 * pi * {flo} * (time - {q_skew}) + pi / 2)))
-bin pin vss v=(time >= {start} ? 0.25 : 0) * v(vddlo, vss) * (1 + tanh({sharp} * sin(2 * pi * {flo} * time - pi + {halfi}))) * (1 + tanh({sharp} * sin({halfi} - 2 * pi * {flo} * time + pi)))
-bqn pqn vss v=(time >= {start} ? 0.25 : 0) * v(vddlo, vss) * (1 + tanh({sharp} * sin(2 * pi * {flo} * (time - {q_skew}) - 3 * pi / 2 + {halfq}))) * (1 + tanh({sharp} * sin({halfq} - 2 * pi * {flo} * (time - {q_skew}) + 3 * pi / 2)))
+bip pip vss v=0.125 * (1 + tanh((time - {start}) / 1e-10 + 6)) * v(vddlo, vss) * (1 + tanh({sharp} * sin(2 * pi * {flo} * time + {halfi}))) * (1 + tanh({sharp} * sin({halfi} - 2 * pi * {flo} * time)))
+bqp pqp vss v=0.125 * (1 + tanh((time - {start}) / 1e-10 + 6)) * v(vddlo, vss) * (1 + tanh({sharp} * sin(2 * pi * {flo} * (time - {q_skew}) - pi / 2 + {halfq}))) * (1 + tanh({sharp} * sin({halfq} - 2 * pi * {flo} * (time - {q_skew}) + pi / 2)))
+bin pin vss v=0.125 * (1 + tanh((time - {start}) / 1e-10 + 6)) * v(vddlo, vss) * (1 + tanh({sharp} * sin(2 * pi * {flo} * time - pi + {halfi}))) * (1 + tanh({sharp} * sin({halfi} - 2 * pi * {flo} * time + pi)))
+bqn pqn vss v=0.125 * (1 + tanh((time - {start}) / 1e-10 + 6)) * v(vddlo, vss) * (1 + tanh({sharp} * sin(2 * pi * {flo} * (time - {q_skew}) - 3 * pi / 2 + {halfq}))) * (1 + tanh({sharp} * sin({halfq} - 2 * pi * {flo} * (time - {q_skew}) + 3 * pi / 2)))
 
 * first stage
 * l = 0.3 um because its slow edges carry most of the pulse width error, and the pmos drive

@@ -8,7 +8,6 @@ Sumstack supply rejection: eight ripple tones from 1 to 20 MHz on vdd, LO runnin
 * idle for that time, because an idle LO costs the solver little, and then runs for 100 ns before
 * the window opens. The measure checks that v_lo has settled.
 .param idle=300n settle=100n
-.param lo_start={(floor(idle * flo) + 0.125) / flo}
 
 * tones in series with the rail
 * Every tone makes whole periods in the 1 us window. Their phases keep the sum within 3.75 times
@@ -25,7 +24,7 @@ vr20 vdd supply_h dc 0 sin(0 {ripple_peak} 20e6 0 0 330)
 vddlo vddlo 0 {vdd}
 
 xdut vdd 0 rf_in lo_ip lo_qp lo_in lo_qn if_ip if_in if_qp if_qn vdd 0 0 rx_frontend
-xlo vddlo 0 lo_ip lo_qp lo_in lo_qn lo_driver flo={flo} start={lo_start}
+xlo vddlo 0 lo_ip lo_qp lo_in lo_qn lo_driver flo={flo} start={idle}
 
 rsource rf_in 0 50
 xpad rf_in 0 cparasitic c=150f
@@ -40,7 +39,7 @@ cl_qn if_qn 0 1p
 * by up to 9 dB against a run at 3e-5, while 1e-4 stayed within 1 dB.
 .save v(vdd) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(xdut.vlo) v(xdut.vcg)
 * the step is set by the error control while the lo runs, and the idle lo takes long steps
-.tran 100p {lo_start+settle+1u} {lo_start+settle} 1n
+.tran 100p {idle+settle+1u} {idle+settle} 1n
 
 .control
 run

@@ -128,6 +128,53 @@ Settling of the chain
 Transient tolerance
    Loosening the transient tolerance from reltol = 1e-4 to 1e-3 halves the CPU time of the chain, but moves the I/Q gain by 0.1 dB and the I/Q phase by 0.7 degrees, and trapezoidal integration moves the gain by 1 dB. Every bench therefore keeps gear integration at reltol = 1e-4, and the windows were shortened instead.
 
+Supply rejection read before the bias settled
+   With the LO and the eight ripple tones both starting at t = 0, v_lo moved by 1.15 mV across a window opened at 100 ns (tt and mismatch samples 1 and 2), against the 0.3 mV that the measure allows, and with no ripple it did not move. The ripple shifts the bias by rectification, and that shift takes about 200 ns to settle. The bench now runs the ripple for 300 ns with the LO idle, which costs the solver little, then starts the LO and opens the 1 us window 100 ns later. At tt v_lo then moves by -0.095 mV across the window, and the rows read 54.4 dB at tt and 56.5 and 46.5 dB on mismatch samples 1 and 2 (``signoff sim signoff/rx.toml psrr --corner tt --samples 2`` in a scratch copy of the working tree on 2026-12-23).
+
+LO start as a step
+   The first idle-LO bench switched the driver's phases on with a step at an eighth of a period. One phase is always partly on in a 25 % four-phase LO, so the step was 0.45 V, and on mismatch sample 1 the solver stopped there with "timestep too small". The phases now swell to their full level over about 1 ns before the start time, through a tanh envelope that is exactly one from t = 0 in the benches that start the LO at once.
+
+Sign-off CPU time
+   The transient benches spend 86 % of their CPU time evaluating the device models (ngspice's load time), and their time step is set by the error control at the LO edges, with a third of all steps rejected. Runs of the first 60 ns of the chain at tt showed which options move the step count. A larger maximum step, more iterations per step (itl4), a looser abstol or vntol and a higher integration order left it unchanged. Each attempt that did move it was held to the rule that a figure moves by less than a tenth of its margin.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - CPU
+        - Figures against the reference
+        - Kept
+      * - reference: gear, reltol = 1e-4
+        - chain 190 s, psrr 1517 s
+        - 
+        - yes
+      * - reltol = 2e-4 (chain, first cut's drive)
+        - 22 % fewer steps
+        - I/Q phase moved by up to 0.87 degree on seeds 2 and 9
+        - no
+      * - chgtol = 1e-13
+        - 24 % fewer steps
+        - I/Q figures moved by 0.17 dB and 1.3 degrees on an earlier core
+        - no
+      * - trapezoidal integration with chgtol = 1e-13, chain
+        - 108 s
+        - I/Q phase 0.42 and 1.15 degrees on samples 1 and 2 against -0.25 and -0.18 degrees
+        - no
+      * - trapezoidal integration with chgtol = 1e-13, psrr
+        - 894 s
+        - 53.6, 52.4 and 46.0 dB at tt and on samples 1 and 2 against 54.4, 56.5 and 46.5 dB
+        - no
+      * - psrr window of 0.5 us, tones fitted by least squares
+        - half
+        - off by 30 to 70 dB at 1 MHz on the seven stored runs of an earlier bench, because the differential offsets of a sample and half a period of the lowest tone can't be told apart
+        - no
+      * - ideal LO edges of 80 ps in place of 40 ps
+        - 25 % fewer steps
+        - not run further, because it moves the pulse widths and the LO input requirement
+        - no
+
+   The sign-off therefore keeps gear integration at reltol = 1e-4 in every bench, and psrr's 19 runs take about 480 of its CPU minutes.
+
 Resistor noise temperature
    In ngspice-45 an instance temp= on a resistor makes about 27 K too much noise (dtemp is correct). The noise deck writes the circuit temperature and the script rescales the source noise to 290 K.
 
@@ -136,6 +183,99 @@ v_cg network in the noise estimate
 
 ngspice quirks
    `ac lin 2` returns a single point, so the noise deck uses three. wrdata writes a complex vector as two columns under one name. Without `quit` at the end of its control block ngspice in batch mode runs the analysis a second time, and the `.meas param` lines then fail.
+
+Crossings
+---------
+
+``make crossings`` runs the s11, stability and startup benches and the chain (no ripple, gain = 1, lob1:0 = 00) once at each crossing of the ranges that the locked corners leave out, and the chain once more at tt with lob1:0 = 11 and gain = 0. Its corners are in ``benches/crossings.toml``. The figures below are from that target on the working tree of 2026-12-23 (the design of the commit that adds this section), with the extracted core, and every run started. The target exits with an error, because some rows miss at these crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - S11
+     - PM
+     - Start
+     - Gain
+     - I/Q
+     - LNA room
+     - CG room
+     - Off level
+     - Gate peak
+   * - ss, -20 C, 1.32 V, wcs
+     - -20.3 dB
+     - 90.4 deg
+     - 0.94 us
+     - 24.21 dB
+     - -0.005 dB, -0.07 deg
+     - 101 mV
+     - 563 mV
+     - 0.201 V
+     - 1.376 V
+   * - ff, 85 C, 1.08 V, bcs
+     - -14.9 dB
+     - 88.0 deg
+     - 0.41 us
+     - 22.47 dB
+     - -0.031 dB, -0.24 deg
+     - 58 mV
+     - 38 mV
+     - 0.066 V (missed)
+     - 1.093 V
+   * - tt, 27 C, 1.08 V
+     - -17.4 dB
+     - 87.8 deg
+     - 0.85 us
+     - 24.43 dB
+     - -0.049 dB, -0.16 deg
+     - 70 mV
+     - 188 mV
+     - 0.119 V
+     - 1.159 V
+   * - tt, 27 C, 1.32 V
+     - -17.0 dB
+     - 91.1 deg
+     - 0.64 us
+     - 24.78 dB
+     - -0.023 dB, -0.07 deg
+     - 105 mV
+     - 407 mV
+     - 0.188 V
+     - 1.303 V
+   * - ss, -20 C, 1.08 V, bcs
+     - -15.3 dB
+     - 81.8 deg
+     - 1.07 us
+     - 21.35 dB
+     - -0.036 dB, 0.00 deg
+     - 45 mV (missed)
+     - 334 mV
+     - 0.075 V (missed)
+     - 1.143 V
+   * - ff, 85 C, 1.32 V, wcs
+     - -19.0 dB
+     - 88.8 deg
+     - 0.55 us
+     - 26.55 dB
+     - 0.001 dB, -0.08 deg
+     - 110 mV
+     - 247 mV
+     - 0.192 V
+     - 1.271 V
+   * - tt, lob1:0 = 11, gain = 0
+     - 
+     - 
+     - 
+     - 18.11 dB (low gain)
+     - -0.007 dB, -0.16 deg
+     - 125 mV
+     - 456 mV
+     - 0.084 V (missed)
+     - 1.338 V
+
+The gain is the least of I and Q, and start is the slowest of the three ramps and the zero-current start. The low-gain setting halves R_L by design, so its 18.11 dB is not held to the 20 dB of the full-gain rows.
+
+Three crossings miss the switch_off_level row, which holds the off level of the switch gates at least 0.1 V below x + V_th at every corner. The swing at the gate follows the LO buffers' supply, while v_lo follows x + V_th, so at 1.08 V the off level sits only about 0.1 V under v_lo, and each lob step raises v_lo by about 35 mV. The plan sets the 0.1 V at ff, 1.32 V, 85 C, where the margin is 0.192 V. The off switches still leave the I/Q figures within 0.05 dB and 0.25 degree at these crossings. At ss, -20 C, 1.08 V with bcs passives the LNA keeps 45 mV of V_DS over V_DSAT against the 50 mV that the lna_headroom rows ask. Both misses are listed in ``signoff/pending``. They were not mended, because a lower v_lo or target trades against the gate rating and the room at the other corners, and every row would need to be run again.
 
 Drawn core
 ----------

@@ -16,7 +16,7 @@ CHAIN_PINS = --at ripple_vpp=0 --at gain=1 --at lob1=0 --at lob0=0
 
 all: test
 
-chain:
+chain: extract
 	signoff sim $(CONFIG) chain --corner tt --samples 0 $(NOMINAL) -j 1
 
 sim:

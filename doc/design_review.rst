@@ -14,7 +14,7 @@ The plan was given, with the specification alone, to reviewers who had no part i
    * - v_lo taken as the gate-source voltage of a replica switch whose gate is at vdd, so the off switches conduct and the on level reaches 2.2 V at 1.32 V
      - serious
      - v_lo from a diode-connected replica switch at a few microamperes (near x + V_th), 0.8 V pp at the gate, off level at least 0.1 V below x + V_th at the fast corner, on level at most 1.5 V
-     - chain bench prints vgs_sw_max and vgb_sw_max at every corner; the operating-point check of v_lo - x against V_th at the fast corner is listed in signoff/pending
+     - rows gate_peak, gate_rating_bulk and gate_rating_source on the chain's peak gate voltages, and row switch_off_level on the off level against x + V_th while running, at every corner (three crossings that miss it are listed in signoff/pending)
    * - five-transistor OTAs cannot reach v_cg (loop B) or v_gn (loop A), so x collapses at the slow corner and the current rises at the fast one
      - serious
      - two-stage Miller OTAs (ota_n, ota_p) that swing to within 0.12 V of either rail, CG devices at about 0.05 V overdrive

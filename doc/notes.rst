@@ -101,6 +101,8 @@ LO driver
 
    The first stage carries most of the width error because its edges are the slowest in the chain. A stronger first stage cut the error further but kicked the output node below ground and raised the gate swing over the first cut's, so it was not kept.
 
+   The LO input requirement follows from two chain runs at tt on the extracted core with the driver's q_width and q_skew parameters (scratch copy of commit d29f20b, 2026-12-23). Q pulses 2 ps wider than the I pulses moved the I/Q gain by -0.20 dB and the phase by 0.27 degree, and both Q pulses 2 ps late moved the phase by 0.96 degree and the gain by 0.03 dB. That is -0.10 dB and 0.13 degree for each picosecond of width and 0.48 degree for each picosecond of skew. The skew moves the phase by only about half of its share of the LO period, because the current passes from one switch to the next where their gate voltages cross, and delaying one of two edges of the same slope moves their crossing by half the delay. A width difference of at most 1.5 ps and a skew of at most 2 ps (3 sigma) therefore take 0.15 dB and 1.0 degree, about a third of each row's limit, and leave the rest to the core's own mismatch.
+
 DC offset read as I/Q mismatch
    A pulse width difference within an I or Q pair unbalances the DC currents of its two TIAs (about 2.9 mV of IF offset per picosecond, from 3 mA, 400 ohm and the 411.5 ps period). The offset follows the stack current, which is still settling when the window opens at 50 ns, and a drift in a window of one IF period reads as part of the 10 MHz tone. First-cut seed 7, run to 350 ns, reads an I/Q gain of 0.77, 0.16, 0.33 and 0.12 dB in the windows from 50, 100, 150 and 250 ns, while its offsets are 4.5 mV on I and 7.3 mV on Q. The measured sensitivities to pulse width and skew account for about 0.28 dB of the first cut's 1.12 dB, so most of the driver's share of the gain variance is this drift.
 
@@ -114,7 +116,7 @@ Benches
 -------
 
 Static benches with the LO ports floating
-   s11, stability and startup left the LO ports to their bias, so all four switches sat at v_lo, node x fell to 0.155 V at tt and the LNA was in triode, a state the receiver never runs in. These benches now hold one LO state at the running chain's gate levels (v_lo + 0.36 vdd on, v_lo - 0.12 vdd off, which draws no net current from v_lo) and tie the four IF ports, so each load carries a quarter of the stack current as it does on average. S11 at tt went from -12.7 dB to -19.2 dB. In a running chain at tt the reflected wave at rf_in gives -20.1 dB at 2.44 GHz, against -22.6 dB from the held state at the same frequency (chain and s11 runs of commit cecdff9).
+   s11, stability and startup left the LO ports to their bias, so all four switches sat at v_lo, node x fell to 0.155 V at tt and the LNA was in triode, a state the receiver never runs in. These benches now hold one LO state at the running chain's gate levels (v_lo + 0.39 vdd on, v_lo - 0.13 vdd off, which draws no net current from v_lo) and tie the four IF ports, so each load carries a quarter of the stack current as it does on average. S11 at tt went from -12.7 dB to -19.2 dB. In a running chain at tt the reflected wave at rf_in gives -20.1 dB at 2.44 GHz, against -22.6 dB from the held state at the same frequency (chain and s11 runs of commit cecdff9). On the extracted core of commit d29f20b the running chain at tt gives -26.4 dB at 2.44 GHz (the chain run of ``signoff sim signoff/rx.toml chain --corner tt --samples 10``, nominal sample), against -22.0 dB from the held state in the sign-off run, and at the six crossings of ``make crossings`` the two agree within 7 dB, every one below -18 dB.
 
 Start-up that could not fail
    With the start-up device removed the reference still started, because a supply ramp kicks the beta multiplier out of its zero-current state (its loop gain there is about 8). The startup bench now also starts each run once more from the zero-current state with the supply up, with the reference's two gate nodes held there for the operating point and let go at t = 0. Without the start-up device the reference stays at zero current and the row reads 4 us; with it the stack current settles in 0.69 us at tt and 1.48 us at the slow corner.
@@ -371,6 +373,47 @@ The drawing of commit e53f853 passed ``signoff run signoff/rx_core.toml -j 2`` o
      - 1703 s
 
 The extracted core loses about 1.1 dB of gain against the schematic at the typical and slow corners (23.15 and 22.46 dB in the first sign-off run of the front end), which leaves 1.3 dB above the limit of 20 dB at the slow corner.
+
+Each figure of the front end moved as below from the schematic of the core to the drawn core, extracted and reduced. The extracted figures are from the sign-off run of commit d29f20b (``.ci/run`` in a clean clone on 2026-12-23), the schematic ones from ``signoff sim signoff/rx.toml chain s11 noise power stability startup --schematic --samples 0`` on the same design, with the chain at ripple_vpp = 0, gain = 1 and lob1:0 = 00. The schematic carries no wire loads. compression and psrr were not run on the schematic, to save their CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic, tt / slow / fast
+     - Extracted, tt / slow / fast
+   * - conversion gain, least of I and Q
+     - 21.52 / 20.20 / 22.12 dB
+     - 24.86 / 24.06 / 24.95 dB
+   * - I/Q gain
+     - -0.002 / 0.000 / 0.001 dB
+     - 0.005 / -0.006 / -0.017 dB
+   * - I/Q phase
+     - -0.02 / 0.06 / 0.01 deg
+     - -0.09 / -0.10 / -0.30 deg
+   * - S11, worst from 2.40 to 2.48 GHz
+     - -9.67 / -8.64 / -10.82 dB
+     - -17.18 / -20.84 / -14.70 dB
+   * - DSB noise figure (estimate)
+     - 4.80 / 3.83 / 5.72 dB
+     - 4.12 / 3.18 / 5.02 dB
+   * - power at 1.2 V, 27 C
+     - 4.107 / 3.448 / 4.902 mW
+     - 4.097 / 3.435 / 4.902 mW
+   * - start-up, slowest case
+     - 0.75 / 1.33 / 0.38 us
+     - 0.73 / 1.32 / 0.38 us
+   * - least phase margin
+     - 89.9 / 87.2 / 90.1 deg
+     - 89.7 / 86.9 / 89.7 deg
+   * - LNA V_DS over V_DSAT, least while running
+     - 89 / 59 / 90 mV
+     - 93 / 62 / 94 mV
+   * - switch gate peak
+     - 1.195 / 1.113 / 1.178 V
+     - 1.244 / 1.155 / 1.229 V
+
+The input network (L_g = 11.5 nH, L_s = 0.45 nH) was tuned on the extracted core, whose gate, source and node x carry wiring and finger capacitance that the bare schematic lacks (27, 51 and 123 fF on the first drawing). On the schematic the input is therefore off its match, S11 misses at the slow corner and the gain is 2.8 to 3.9 dB lower. The bias blocks are not drawn, so power, start-up and the loops' phase margins barely move.
 
 Load capacitors over the MIM area limit
    A 10 pF cap_cmim is 81.5 um square, and the kit's DRC allows at most 5625 um² of MIM in one device (rule MIM.g). Each load is drawn as two 57.63 um plates in parallel, which have the same area. The sign-off's LVS merges parallel MIMs by area, so the schematic keeps one device.

@@ -14,7 +14,7 @@ Sumstack is a 2.4 GHz I/Q receiver front end for a BLE and 802.15.4 SoC on IHP S
                          L_s ── vss
 ```
 
-The LNA is an inductively degenerated common-source stage matched to 50 ohm. Its current is steered by a four-phase 25 % LO into one of four common-gate TIAs at a time, each loaded by an rsil R_L of 400 ohm and a 10 pF cap_cmim whose pole lies near 40 MHz. L_g, L_s and L_x are lumped Q-10 inductors outside the core. The gain pin halves R_L (about -6 dB), and lob1:0 step the switch gate bias by about 35 mV.
+The LNA is an inductively degenerated common-source stage matched to 50 ohm. Its current is steered by a four-phase 25 % LO into one of four common-gate TIAs at a time, each loaded by an rsil R_L of 400 ohm and a 10 pF cap_cmim whose pole lies near 40 MHz. L_g, L_s and L_x are lumped Q-10 inductors outside the core. The gain pin halves R_L (about -6 dB), and lob1:0 step the switch gate bias up by about 35 mV a step.
 
 ## Ports of rx_frontend
 
@@ -29,74 +29,113 @@ The LNA is an inductively degenerated common-source stage matched to 50 ohm. Its
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads), from the sign-off run `signoff run signoff/rx.toml` of commit c0a233d on 2026-12-22. The core is not drawn yet, so no figure comes from an extracted layout, and the real-number model does not exist yet. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
+Every figure below comes from the sign-off run of commit d29f20b (`.ci/run` in a clean clone with an empty HOME, 2026-12-23, 8 cores). In every run the core (lna, mixer_iq and tia_cg) is the drawn layout, extracted by Magic and reduced by `make extract`, and the inductors, the bias, the replica and the loops are their schematics. The sign-off's own table calls the rows "met on the schematic", although the netlist that each run simulated holds the extracted core. No figure comes from the model, which does not exist yet. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
 
-| Row | Limit | Typical | Worst corner | Status |
+| Row | Limit | Typical | Worst (corner) | Status |
 |---|---|---|---|---|
-| chain_tt, conversion gain at the typical corner | ≥ 20 dB | 23.15 dB | | met |
-| chain_ripple, gain with 20 mV pp, 50 MHz ripple | ≥ 20 dB | 23.15 dB | 22.49 dB (slow) | met |
-| cg_i, cg_q, conversion gain on I and on Q | ≥ 20 dB | 23.15, 23.15 dB | 22.46, 22.48 dB (slow) | met |
-| iq_gain, I/Q gain mismatch | ±0.5 dB | 0.005 dB | -0.026 dB (slow) | met |
-| iq_phase, I/Q phase error | ±3 deg | 0.08 deg | -0.34 deg (slow) | met |
-| iq_gain_mismatch, 3 sigma of 10 samples | ±0.5 dB | 1.12 dB | | missed, pending |
-| iq_phase_mismatch, 3 sigma of 10 samples | ±3 deg | -5.5 deg | | missed, pending |
-| ripple_iq_gain, ripple_iq_phase | ±0.5 dB, ±3 deg | -0.037 dB, 0.04 deg | -0.31 deg (slow) | met |
-| ripple_spur, 20 mV pp, 50 MHz ripple | ≤ -20 dBc | -42.7 dBc | -42.7 dBc (tt) | met |
-| ripple_spur_mismatch, 8 samples at tt and slow | ≤ -20 dBc | | -34.0 dBc (tt sample) | met |
-| s11, worst from 2.40 to 2.48 GHz | ≤ -9 dB | -12.7 dB | -11.8 dB (fast) | met |
-| nf, DSB noise figure (an estimate) | ≤ 12 dB | 4.7 dB | 6.8 dB (fast) | met |
-| nf_stretch | ≤ 9 dB | 4.7 dB | 6.8 dB (fast) | met (stretch) |
-| compression, gain change at -28 dBm | ±1 dB | -0.04 dB | -0.20 dB (fast) | met |
-| psrr, 1 to 20 MHz | ≥ 35 dB | 66.9 dB | 65.7 dB (fast) | met |
-| psrr_mismatch, 8 samples at tt and slow | ≥ 35 dB | | 29.2 dB (tt sample) | missed, pending |
-| power at 1.2 V, 27 C | ≤ 5.8 mW | 4.09 mW | 4.87 mW (ff) | met |
-| startup, ramps of 10 ns, 1 us and 100 us | ≤ 2 us | 0.79 us | 1.15 us (slow, 10 ns) | met |
-| stability, least phase margin of the bias loops | ≥ 45 deg | 62.8 deg | 62.5 deg (slow) | met |
-| model_gain, model against transistors | ≤ 1 dB | | | not built, pending |
+| chain_tt, conversion gain at tt | ≥ 20 dB | 24.86 dB | | met |
+| chain_ripple, gain with 20 mV pp, 50 MHz ripple | ≥ 20 dB | 24.87 dB | 24.07 dB (slow) | met |
+| cg_i, cg_q | ≥ 20 dB | 24.86, 24.86 dB | 24.06, 24.06 dB (slow) | met |
+| iq_gain | ±0.5 dB | 0.005 dB | -0.017 dB (fast) | met |
+| iq_phase | ±3 deg | -0.09 deg | -0.30 deg (fast) | met |
+| iq_gain_mismatch, 3 sigma of 10 samples at tt | ±0.5 dB | | 0.130 dB | met, 0.37 dB margin |
+| iq_phase_mismatch, 3 sigma of 10 samples at tt | ±3 deg | | 1.02 deg | met, 1.98 deg margin |
+| ripple_iq_gain, ripple_iq_phase | ±0.5 dB, ±3 deg | 0.009 dB, -0.03 deg | -0.019 dB (slow), -0.23 deg (fast) | met |
+| ripple_spur | ≤ -20 dBc | -53.0 dBc | -49.4 dBc (fast) | met |
+| ripple_spur_mismatch, 8 samples at tt and slow | ≤ -20 dBc | | -42.9 dBc (slow, sample 7) | met, 22.9 dB margin |
+| s11, worst from 2.40 to 2.48 GHz | ≤ -9 dB | -17.2 dB | -14.7 dB (fast) | met |
+| nf, DSB noise figure (an estimate from .noise) | ≤ 12 dB | 4.1 dB | 5.0 dB (fast) | met |
+| nf_stretch | ≤ 9 dB | 4.1 dB | 5.0 dB (fast) | met (stretch) |
+| compression, gain change at -28 dBm | ±1 dB | -0.31 dB | -0.83 dB (slow) | met |
+| psrr, worst from 1 to 20 MHz | ≥ 35 dB | 54.4 dB | 52.4 dB (fast) | met |
+| psrr_mismatch, 8 samples at tt and slow | ≥ 35 dB | | 43.4 dB (slow, sample 5) | met, 8.4 dB margin |
+| power at 1.2 V, 27 C | ≤ 5.8 mW | 4.10 mW | 4.90 mW (ff) | met |
+| startup, ramps of 10 ns, 1 us and 100 us, and from zero current | ≤ 2 us | 0.73 us | 1.32 us (slow) | met |
+| stability, least phase margin of the bias loops | ≥ 45 deg | 89.7 deg | 86.9 deg (slow) | met |
+| model_gain, model against transistors | ≤ 1 dB | | | not built, open |
 | iip3_stretch, model IIP3 | ≥ -18 dBm | | | not built |
 
-The run's verdict was SIGNOFF FAIL, because the three missed rows were not yet listed as open. With them in `signoff/pending` the verdict is SIGNOFF OPEN, which is not a sign-off. Without mismatch the circuit is symmetric, so the I/Q and supply rejection rows are met by a wide margin at every corner, and the mismatch samples are what they miss.
+The project adds rows of its own for the cases that a review found. They are judged in the same run.
 
-The stack carries 3.04 mA at the typical corner against 16 times the replica's 2.95 mA, 2.44 mA at the slow corner and 3.81 mA at the fast one, because the constant-gm reference moves as 1/R. The switches' peak gate-source voltage is 1.10 V and their peak gate-bulk voltage 1.44 V at the slow corner, within the kit's 1.6 V.
+| Row | Limit | Worst (where) |
+|---|---|---|
+| gate_rating_bulk, gate_rating_source, switch peak gate-bulk and gate-source voltage, first pulse after an idle LO included | ≤ 1.5 V | 1.447 V and 1.184 V (ss, -20 C, 1.32 V, lob1:0 = 11) |
+| gate_peak, the same at every corner | ≤ 1.5 V | 1.244 V (tt) |
+| switch_off_level, off level below x + V_th while running | ≥ 0.1 V | 0.117 V (slow) |
+| lna_headroom, least LNA V_DS over V_DSAT while running | ≥ 50 mV | 62 mV (slow) |
+| lna_headroom_slow_high, at ss, -20 C, 1.32 V, lob1:0 = 11 | ≥ 50 mV | 110 mV |
+| lna_headroom_fast_low, at ff, 85 C, 1.08 V | ≥ 50 mV | 58 mV |
+| bias_settled, drift of v_lo and v_cg across the chain's window | ≤ 2 mV | 0.25 mV (fast) |
+
+The drawn core is signed off on its own by `signoff/rx_core.toml` in the same run, with the verdict SIGNOFF PASS: KLayout DRC clean, LVS matched, the extraction check passed, core_chain at 24.06 dB (slow), and the planted layout fault (two switches of the quad swapped between I and Q) caught by LVS. It measures 304.6 by 265.5 um (80,879 um²). The front end's run ends in SIGNOFF OPEN, because model_gain is open. The planted circuit fault (the reference's start-up device removed) was caught by the startup row.
+
+The crossings of the ranges that the corners leave out were run once by `make crossings`, outside CI. There the switch off level misses its 0.1 V at ff, 85 C, 1.08 V (0.066 V), at ss, -20 C, 1.08 V with bcs passives (0.075 V) and at tt with lob1:0 = 11 (0.084 V), and the LNA keeps 45 mV of room at ss, -20 C, 1.08 V with bcs passives. Both are open items, and the figures are in doc/notes.rst.
+
+## LO input
+
+The IP takes its four LO phases at the switch gates and biases them at v_lo inside, so each phase must reach its gate through a series capacitor. The testbench's LO driver stands for the SoC's LO chain: 25 % phases with 40 ps edges, a first inverter of 32/16 um at l = 0.3 um and an output inverter of 64/32 um at l = 0.26 um on the 1.2 V rail, and a cap_cmim of 8.8 by 8.8 um in series with each gate. The chain that drives the IP must meet the following.
+
+| Parameter | Requirement |
+|---|---|
+| frequency | 2.40 to 2.48 GHz (2.43 GHz in the benches) |
+| phases | 0, 90, 180 and 270 degrees, each pulse about 25 % of the period |
+| swing at the switch gate | about 0.46 of the LO chain's supply (0.56 V pp at 1.2 V) |
+| width of the Q pulses less that of the I pulses | at most 1.5 ps (3 sigma) |
+| skew of the Q pulses against the I pulses | at most 2 ps (3 sigma) |
+
+Each picosecond of extra Q width moves the I/Q gain by -0.10 dB and the phase by 0.13 degree, and each picosecond of Q delay moves the phase by 0.48 degree (chain runs at tt on the extracted core, design of commit d29f20b, doc/notes.rst). The budget takes about a third of each I/Q row's limit.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines. It runs every bench at every corner and mismatch sample that the locked limits in `signoff/rx.limits.toml` name, and holds each figure to its limit. Only a run whose last line is `SIGNOFF PASS` is signed off. Every row that is not met yet, and every part of the specification that is not built yet, is listed with its reason in `signoff/pending`, which CI prints.
+The project needs `signoff`, the sign-off command installed on the design machines. It runs every bench at every corner and mismatch sample that the locked limits in `signoff/rx.limits.toml` name, holds each figure to its limit, and for the drawn core (`signoff/rx_core.toml`) also runs DRC, LVS and the extraction check. Only a run whose last line is `SIGNOFF PASS` is signed off. Every row that is not met yet, and every part of the specification that is not built yet, is listed with its reason in `signoff/pending`, which CI prints, and a run whose only failures are listed there ends in `SIGNOFF OPEN`.
 
-Set-up commands:
+On a fresh machine these two commands do the whole set-up:
 
 | Command | What it does |
 |---|---|
-| `make chain` | runs the main job, the whole chain at the typical corner (`signoff sim signoff/rx.toml chain --corner tt`) |
-| `make test` | runs the tests of the project's own measurement code (`python3 -m pytest tests -q`) |
-| `make sim BENCH=psrr CORNER=slow` | one bench at one corner |
-| `make signoff` | the whole sign-off, as CI runs it |
+| `make chain` | the main job: the nominal chain at tt once, with the drawn core extracted if `make extract` has run (about 3 CPU minutes); exits 0 when chain_tt is met |
+| `make test` | installs NumPy and pytest and runs the tests of the project's own measurement and reduction code (`python3 -m pytest tests -q`) |
 
-`.ci/run` installs what it uses, prints the open items, runs `make test` and then the whole sign-off.
+Other targets:
+
+| Command | What it does |
+|---|---|
+| `make sim BENCH=psrr CORNER=slow` | one bench at one corner |
+| `make layout` | draws the core into `build/rx_core.gds` |
+| `make extract` | draws and extracts the core, and merges the fingers back into the schematic's devices (`build/rx_core.reduced.spice`) |
+| `make signoff` | every configuration in `signoff/`, as CI runs it |
+| `make crossings` | the crossings of the ranges that the corners leave out, once, outside CI (figures in doc/notes.rst) |
+| `make kit-lvs` | the kit's own KLayout LVS deck on the drawn core, once, outside CI |
+| `make picture` | `doc/rx_core.png` from the drawn core |
+
+`.ci/run` installs what it uses, prints the open items, runs `make test`, `make extract` and then the whole sign-off.
+
+The receiver has no logic, because gain and lob1:0 are static pins, so there is no logic bench, reset test or digital flow.
 
 ## CPU time
 
-Measured in the sign-off run above, with 8 runs sharing 8 cores (one thread each), at the typical corner.
+The time of each run is the time between its deck and its last output in the sign-off run above, with 8 runs sharing 8 cores on one thread each, so it is close to its CPU time.
 
-| Bench | Runs in CI | CPU each | Planned |
+| Bench | Runs | Each | In all |
 |---|---|---|---|
-| chain, 150 ns | 32 | 155 s | 60 s |
-| s11 | 3 | under 1 s | 10 s |
-| noise | 3 | 9 s | 30 s |
-| compression, 300 ns | 3 | 285 s | 90 s |
-| psrr, 1.05 us | 19 | 1190 s | 240 s |
-| power, 50 ns | 3 | 63 s | 20 s |
-| startup | 9 | 4 to 7 s | 30 s |
-| stability | 3 | 2 s | 10 s |
+| chain, 150 ns with the LO running | 34 | 197 to 285 s | 127 min |
+| psrr, 300 ns with the LO idle, then 1.1 us running | 19 | 1320 to 1789 s | 489 min |
+| compression, 300 ns | 3 | 384 to 468 s | 22 min |
+| power, 50 ns | 3 | 70 to 81 s | 4 min |
+| startup | 9 | 10 to 16 s | 2 min |
+| noise | 3 | 7 to 41 s | 1 min |
+| s11, stability | 6 | 1 to 5 s | under 1 min |
+| core_chain, in `signoff/rx_core.toml` | 3 | 157 to 203 s | 9 min |
 
-The whole sign-off took 4226 s of wall time, about 470 CPU minutes. That fits CI's two hours on 8 cores but not on 2. The time step is set by the 20 ps LO edges (about 1.6 ps on average), so the transient benches already save only what their measures need and hold a 10 ps maximum step, and the windows were shortened to 100 ns. A looser tolerance was tried and rejected (see doc/notes.rst).
+The whole `.ci/run` took 95 minutes of wall time and 641 CPU minutes. That is within CI's two hours on 8 cores, but it is more than three times the 200 CPU minutes that a 2-core machine allows, and it is listed as open. The time step is set by the error control at the LO edges, the model evaluation takes 86 % of the time, and every looser tolerance and shorter window that was tried moved a figure by more than a tenth of its margin (see "Sign-off CPU time" in doc/notes.rst).
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file: ind_q10, lna, mixer_iq, tia_cg, rx_core, bias_cgm, ota_n, ota_p, replica, rx_frontend |
-| benches/ | ngspice decks of the benches, the bench's LO driver, and ifmeasure.py, which turns the decks' waveforms into figures |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
-| tests/ | tests of ifmeasure.py, and the small noise table that one of them reads |
-| doc/ | the design review table and the design notes |
+| benches/ | ngspice decks of the benches, the bench's LO driver and held LO states, ifmeasure.py, which turns the decks' waveforms into figures, and the corners of `make crossings` |
+| layout/ | rx_core.py, the klayout.db script that draws the core, reduce.py, which merges the extracted fingers, and plot.py for the picture |
+| signoff/ | the sign-off configurations, the locked limits and the open items |
+| tests/ | tests of ifmeasure.py and reduce.py, their small input files in tests/cases, and the planted faults in tests/faults |
+| doc/ | the design review table, the design notes and the picture of the drawn core |

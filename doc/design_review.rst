@@ -99,8 +99,8 @@ The first cut was read again, netlist by netlist and bench by bench, and single 
      - chain bench (cg_i_emf_db, cg_q_emf_db)
    * - on a fresh machine ``make test`` fails without pytest, and ``make chain`` runs twenty chains with mismatch for eight minutes and exits with an error
      - minor
-     - ``make test`` installs what the tests import, and ``make chain`` runs the nominal chain at tt once
-     - .ci/run, which runs ``make test`` in a clone with an empty HOME
+     - ``make test`` installs what the tests import, and ``make chain`` draws and extracts the core and runs the nominal chain at tt once (about 3 CPU minutes, exit 0 with chain_tt met)
+     - .ci/run, which runs ``make test`` in a clone with an empty HOME, and ``make chain`` run once in a fresh clone with an empty HOME
    * - with the LO idle all four switches sit at v_lo, so S11 and start-up are judged with the LNA in triode (second reading of the plan)
      - serious
      - the same as the held-LO repair above

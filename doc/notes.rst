@@ -137,7 +137,7 @@ LO start as a step
    The first idle-LO bench switched the driver's phases on with a step at an eighth of a period. One phase is always partly on in a 25 % four-phase LO, so the step was 0.45 V, and on mismatch sample 1 the solver stopped there with "timestep too small". The phases now swell to their full level over about 1 ns before the start time, through a tanh envelope that is exactly one from t = 0 in the benches that start the LO at once.
 
 Sign-off CPU time
-   The transient benches spend 86 % of their CPU time evaluating the device models (ngspice's load time), and their time step is set by the error control at the LO edges, with a third of all steps rejected. Runs of the first 60 ns of the chain at tt showed which options move the step count. A larger maximum step, more iterations per step (itl4), a looser abstol or vntol and a higher integration order left it unchanged. Each attempt that did move it was held to the rule that a figure moves by less than a tenth of its margin.
+   The transient benches spend 86 % of their CPU time evaluating the device models (ngspice's load time), and their time step is set by the error control at the LO edges, with a third of all steps rejected. Runs of the first 60 ns of the chain at tt on the extracted core showed which options move the step count. A larger maximum step, more iterations per step (itl4), a looser abstol or vntol and a higher integration order left it unchanged. Each attempt that did move it was held to the rule that a figure moves by less than a tenth of its margin.
 
    .. list-table::
       :header-rows: 1
@@ -147,12 +147,12 @@ Sign-off CPU time
         - Figures against the reference
         - Kept
       * - reference: gear, reltol = 1e-4
-        - chain 190 s, psrr 1517 s
+        - chain 190 s, psrr 1517 s at tt (scratch runs)
         - 
         - yes
-      * - reltol = 2e-4 (chain, first cut's drive)
+      * - reltol = 2e-4, chain
         - 22 % fewer steps
-        - I/Q phase moved by up to 0.87 degree on seeds 2 and 9
+        - I/Q phase moved by up to 0.87 degree on seeds 2 and 9 of an earlier core
         - no
       * - chgtol = 1e-13
         - 24 % fewer steps
@@ -175,7 +175,7 @@ Sign-off CPU time
         - not run further, because it moves the pulse widths and the LO input requirement
         - no
 
-   The sign-off therefore keeps gear integration at reltol = 1e-4 in every bench, and psrr's 19 runs take about 480 of its CPU minutes.
+   The sign-off therefore keeps gear integration at reltol = 1e-4 in every bench, and psrr's 19 runs took 489 of the 641 CPU minutes of the .ci/run of commit d29f20b.
 
 Resistor noise temperature
    In ngspice-45 an instance temp= on a resistor makes about 27 K too much noise (dtemp is correct). The noise deck writes the circuit temperature and the script rescales the source noise to 290 K.

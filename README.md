@@ -127,7 +127,7 @@ The time of each run is the time between its deck and its last output in the sig
 | s11, stability | 6 | 1 to 5 s | under 1 min |
 | core_chain, in `signoff/rx_core.toml` | 3 | 157 to 203 s | 9 min |
 
-The whole `.ci/run` took 95 minutes of wall time and 641 CPU minutes. That is within CI's two hours on 8 cores, but it is more than three times the 200 CPU minutes that a 2-core machine allows, and it is listed as open. The time step is set by the error control at the LO edges, the model evaluation takes 86 % of the time, and every looser tolerance and shorter window that was tried moved a figure by more than a tenth of its margin (see "Sign-off CPU time" in doc/notes.rst).
+The whole `.ci/run` took 95 minutes of wall time and 641 CPU minutes. That is within CI's two hours on 8 cores, but it is more than three times the 200 CPU minutes that a 2-core machine allows, and it is listed as open. The time step is set by the error control at the LO edges, the model evaluation takes 86 % of the time, and each looser tolerance, integration method and shorter window that cut the steps moved a figure by more than a tenth of its margin (see "Sign-off CPU time" in doc/notes.rst).
 
 ## Files
 

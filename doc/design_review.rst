@@ -71,7 +71,7 @@ The first cut was read again, netlist by netlist and bench by bench, and single 
      - rows gate_rating_bulk and gate_rating_source at that crossing, gate_peak at every corner, all counting the first pulse
    * - the psrr bench opens its window while v_lo is still falling 30 mV after the LO starts, and reads the drift of a mismatch sample's offset as a 1 MHz tone
      - serious
-     - v_lo driven from a 30 uA diode behind 1 kohm, which settles in about 10 ns, the ripple's own shift of the bias let settle for 300 ns with the LO idle before the LO starts, the window opened 100 ns later with the drift of v_lo printed and held to 0.3 mV, and eight tones from 1 to 20 MHz in one window
+     - v_lo driven from a 30 uA diode behind 1 kohm, which settles in about 10 ns, 300 ns of ripple with the LO idle, so that the bias shift that the ripple causes settles before the LO starts, the window opened 100 ns later with the drift of v_lo printed and held to 0.3 mV, and eight tones from 1 to 20 MHz in one window
      - psrr bench (rows psrr and psrr_mismatch), row bias_settled on the chain
    * - the stack current follows the rail at 10 mA/V near 5 MHz, because loop A's Miller OTA lets v_gn follow vdd above its crossover, so the split imbalance of a TIA pair turns the ripple differential
      - serious

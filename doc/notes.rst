@@ -101,7 +101,7 @@ LO driver
 
    The first stage carries most of the width error because its edges are the slowest in the chain. A stronger first stage cut the error further but kicked the output node below ground and raised the gate swing over the first cut's, so it was not kept.
 
-   The LO input requirement follows from two chain runs at tt on the extracted core with the driver's q_width and q_skew parameters (scratch copy of commit d29f20b, 2026-12-23). Q pulses 2 ps wider than the I pulses moved the I/Q gain by -0.20 dB and the phase by 0.27 degree, and both Q pulses 2 ps late moved the phase by 0.96 degree and the gain by 0.03 dB. That is -0.10 dB and 0.13 degree for each picosecond of width and 0.48 degree for each picosecond of skew. The skew moves the phase by only about half of its share of the LO period, because the current passes from one switch to the next where their gate voltages cross, and delaying one of two edges of the same slope moves their crossing by half the delay. A width difference of at most 1.5 ps and a skew of at most 2 ps (3 sigma) therefore take 0.15 dB and 1.0 degree, about a third of each row's limit, and leave the rest to the core's own mismatch.
+   The LO input requirement follows from two chain runs at tt on the extracted core with the driver's q_width and q_skew parameters (scratch copy with the design of commit d29f20b, 2026-12-23). Q pulses 2 ps wider than the I pulses moved the I/Q gain by -0.20 dB and the phase by 0.27 degree, and both Q pulses 2 ps late moved the phase by 0.96 degree and the gain by 0.03 dB. That is -0.10 dB and 0.13 degree for each picosecond of width and 0.48 degree for each picosecond of skew. The skew moves the phase by only about half of its share of the LO period, because the current passes from one switch to the next where their gate voltages cross, and delaying one of two edges of the same slope moves their crossing by half the delay. A width difference of at most 1.5 ps and a skew of at most 2 ps (3 sigma) therefore take 0.15 dB and 1.0 degree, about a third of each row's limit, and leave the rest to the core's own mismatch.
 
 DC offset read as I/Q mismatch
    A pulse width difference within an I or Q pair unbalances the DC currents of its two TIAs (about 2.9 mV of IF offset per picosecond, from 3 mA, 400 ohm and the 411.5 ps period). The offset follows the stack current, which is still settling when the window opens at 50 ns, and a drift in a window of one IF period reads as part of the 10 MHz tone. First-cut seed 7, run to 350 ns, reads an I/Q gain of 0.77, 0.16, 0.33 and 0.12 dB in the windows from 50, 100, 150 and 250 ns, while its offsets are 4.5 mV on I and 7.3 mV on Q. The measured sensitivities to pulse width and skew account for about 0.28 dB of the first cut's 1.12 dB, so most of the driver's share of the gain variance is this drift.
@@ -134,7 +134,7 @@ Supply rejection read before the bias settled
    With the LO and the eight ripple tones both starting at t = 0, v_lo moved by 1.15 mV across a window opened at 100 ns (tt and mismatch samples 1 and 2), against the 0.3 mV that the measure allows, and with no ripple it did not move. The ripple shifts the bias by rectification, and that shift takes about 200 ns to settle. The bench now runs the ripple for 300 ns with the LO idle, which costs the solver little, then starts the LO and opens the 1 us window 100 ns later. At tt v_lo then moves by -0.095 mV across the window, and the rows read 54.4 dB at tt and 56.5 and 46.5 dB on mismatch samples 1 and 2 (``signoff sim signoff/rx.toml psrr --corner tt --samples 2`` in a scratch copy of the working tree on 2026-12-23).
 
 LO start as a step
-   The first idle-LO bench switched the driver's phases on with a step at an eighth of a period. One phase is always partly on in a 25 % four-phase LO, so the step was 0.45 V, and on mismatch sample 1 the solver stopped there with "timestep too small". The phases now swell to their full level over about 1 ns before the start time, through a tanh envelope that is exactly one from t = 0 in the benches that start the LO at once.
+   The first idle-LO bench switched the driver's phases on with a step at an eighth of a period. One phase is always partly on in a 25 % four-phase LO, so the step was 0.45 V, and on mismatch sample 1 the solver stopped there with "timestep too small". The phases now swell to their full level over about 1 ns before the start time, through a tanh envelope that is within 1e-5 of one from t = 0 in the benches that start the LO at once.
 
 Sign-off CPU time
    The transient benches spend 86 % of their CPU time evaluating the device models (ngspice's load time), and their time step is set by the error control at the LO edges, with a third of all steps rejected. Runs of the first 60 ns of the chain at tt on the extracted core showed which options move the step count. A larger maximum step, more iterations per step (itl4), a looser abstol or vntol and a higher integration order left it unchanged. Each attempt that did move it was held to the rule that a figure moves by less than a tenth of its margin.
@@ -189,7 +189,7 @@ ngspice quirks
 Crossings
 ---------
 
-``make crossings`` runs the s11, stability and startup benches and the chain (no ripple, gain = 1, lob1:0 = 00) once at each crossing of the ranges that the locked corners leave out, and the chain once more at tt with lob1:0 = 11 and gain = 0. Its corners are in ``benches/crossings.toml``. The figures below are from that target on the working tree of 2026-12-23 (the design of the commit that adds this section), with the extracted core, and every run started. The target exits with an error, because some rows miss at these crossings.
+``make crossings`` runs the s11, stability and startup benches and the chain (no ripple, gain = 1, lob1:0 = 00) once at each crossing of the ranges that the locked corners leave out, and the chain once more at tt with lob1:0 = 11 and gain = 0. Its corners are in ``benches/crossings.toml``. The figures below are from that target on 2026-12-23, on the design of commit d29f20b with the extracted core, and every run started. The target exits with an error, because some rows miss at these crossings.
 
 .. list-table::
    :header-rows: 1
@@ -277,7 +277,7 @@ Crossings
 
 The gain is the least of I and Q, and start is the slowest of the three ramps and the zero-current start. The low-gain setting halves R_L by design, so its 18.11 dB is not held to the 20 dB of the full-gain rows.
 
-Three crossings miss the switch_off_level row, which holds the off level of the switch gates at least 0.1 V below x + V_th at every corner. The swing at the gate follows the LO buffers' supply, while v_lo follows x + V_th, so at 1.08 V the off level sits only about 0.1 V under v_lo, and each lob step raises v_lo by about 35 mV. The plan sets the 0.1 V at ff, 1.32 V, 85 C, where the margin is 0.192 V. The off switches still leave the I/Q figures within 0.05 dB and 0.25 degree at these crossings. At ss, -20 C, 1.08 V with bcs passives the LNA keeps 45 mV of V_DS over V_DSAT against the 50 mV that the lna_headroom rows ask. Both misses are listed in ``signoff/pending``. They were not mended, because a lower v_lo or target trades against the gate rating and the room at the other corners, and every row would need to be run again.
+Three crossings miss the switch_off_level row, which holds the off level of the switch gates at least 0.1 V below x + V_th at every corner. The swing at the gate follows the LO buffers' supply, while v_lo follows x + V_th, so at 1.08 V the off level sits only about 0.1 V under v_lo, and each lob step raises v_lo by about 35 mV. The plan sets the 0.1 V at ff, 1.32 V, 85 C, where the sign-off run reads 0.136 V at the fast corner and the crossing with wcs passives 0.192 V. The off switches still leave the I/Q figures within 0.05 dB and 0.25 degree at these crossings. At ss, -20 C, 1.08 V with bcs passives the LNA keeps 45 mV of V_DS over V_DSAT against the 50 mV that the lna_headroom rows ask. Both misses are listed in ``signoff/pending``. They were not mended, because a lower v_lo or target trades against the gate rating and the room at the other corners, and every row would need to be run again.
 
 Drawn core
 ----------

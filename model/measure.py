@@ -242,7 +242,7 @@ def rejection(ripple, time, waves, tones, start, stop):
         raise MeasureError("the ripple must be positive")
     if not waves or not tones:
         raise MeasureError("no wave or no tone to measure")
-    return min(decibels(ripple / abs(tone(time, wave, frequency, start, stop)))
+    return min(-decibels(abs(tone(time, wave, frequency, start, stop)) / ripple)
                for wave in waves.values() for frequency in tones)
 
 

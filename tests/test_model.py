@@ -60,6 +60,18 @@ def test_complex_lna_gain_keeps_its_magnitude(tmp_path):
     assert results["iq_phase_deg"] == pytest.approx(0, abs=0.05)
 
 
+@pytest.mark.parametrize("g_degrees, b_degrees", [(30, 0), (0, 40), (-25, -50)])
+def test_phase_follows_the_lna_and_the_mixer(tmp_path, g_degrees, b_degrees):
+    g = 0.04 * cmath.exp(1j * math.radians(g_degrees))
+    b = 0.45 * cmath.exp(1j * math.radians(b_degrees))
+    params = write_params(tmp_path, G_RE=g.real, G_IM=g.imag, B_I_RE=b.real, B_I_IM=b.imag)
+    found = measure.conversion(params, tmp_path / "run", -60)["i"]
+
+    # the pole, and one step of latency because the model reads its inputs at the step
+    expected = g_degrees + b_degrees - math.degrees(math.atan(10e6 / 40e6)) - 360 * 10e6 * 0.5e-9
+    assert math.degrees(cmath.phase(found)) == pytest.approx(expected, abs=1.0)
+
+
 @pytest.mark.parametrize("b_i, b_q", [(0.45, 0.5), (0.5, 0.45)])
 def test_iq_gain_takes_the_sign_of_the_larger_path(tmp_path, b_i, b_q):
     params = write_params(tmp_path, B_I_RE=b_i, B_Q_IM=-b_q)

@@ -1,5 +1,6 @@
 import cmath
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -180,6 +181,29 @@ def test_an_output_out_of_range_fails(tmp_path):
     params = write_params(tmp_path, G_RE=1e300, RL_HI=1e300)
     with pytest.raises(simulate.SimulationError):
         simulate.run(params, {"a1": 1.0, "f1": 10e6, "tstop": 10e-9}, tmp_path / "run")
+
+
+def test_an_unknown_gain_pin_gives_nan(tmp_path):
+    bench = tmp_path / "tb_unknown_gain.sv"
+    bench.write_text("""`timescale 1ns/1fs
+module tb_unknown_gain;
+    real if_ip, if_in, if_qp, if_qn;
+    rx_frontend #(.G_RE(0.04), .B_I_RE(0.45), .RL_HI(400.0)) dut (
+        .rf_re(1.0e-3), .rf_im(0.0), .vdd(1.2), .gain(1'bx), .lob(2'b00),
+        .if_ip(if_ip), .if_in(if_in), .if_qp(if_qp), .if_qn(if_qn));
+    initial begin
+        #10 $display("%e %e %e %e", if_ip, if_in, if_qp, if_qn);
+        $finish(0);
+    end
+endmodule
+""")
+    program = tmp_path / "unknown_gain.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(program), str(ROOT / "model" / "rx_frontend.sv"),
+                               str(bench)], capture_output=True, text=True)
+    assert compiled.returncode == 0 and not compiled.stderr, compiled.stderr
+    result = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True)
+    words = result.stdout.split()
+    assert len(words) == 4 and all("nan" in word for word in words), result.stdout
 
 
 def test_a_testbench_that_stops_fails(tmp_path):

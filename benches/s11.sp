@@ -35,5 +35,7 @@ save v(reflected)
 ac lin 121 2.38e9 2.50e9
 meas ac s11_max_db max vdb(reflected) from=2.40e9 to=2.48e9
 meas ac s11_at_2g44_db find vdb(reflected) at=2.44e9
+set wr_singlescale wr_vecnames
+wrdata s11.dat v(reflected)
 .endc
 .end

@@ -52,7 +52,7 @@ clean:
 KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KIT_LVS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 
-.PHONY: layout extract picture kit-lvs
+.PHONY: layout extract picture kit-lvs plots
 
 layout:
 	mkdir -p build
@@ -65,6 +65,11 @@ extract: layout
 
 picture: layout
 	$(KLAYOUT_ENV) klayout -zz -r layout/plot.py
+
+# the datasheet's plots from the last sign-off run; the gain plot needs the model's run
+plots:
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py build/signoff/rx
 
 # the kit deck reads CDL element letters, so the x calls of kit devices are renamed
 kit-lvs: layout

@@ -344,7 +344,7 @@ Gain and LO bias settings
 
 The gain pin switches a second rsil load in parallel with each R_L through a PMOS switch. With gain high the PMOS switches are off and the full gain applies. With gain low R_L is halved, which also roughly doubles the frequency of the IF pole.
 
-lob1:0 is a binary code that steps v_lo, and with it the switch gate bias, upward from its nominal value near x + V_th. lob0 adds one step and lob1 two. A higher code lowers the off margin of the switches and raises their gate peak. The code 00 is the nominal setting, and every limit above is held at it except the gate rating rows, which are held at 11.
+lob1:0 is a binary code that steps v_lo, and with it the switch gate bias, upward from its nominal value near x + V_th by about 35 mV a step. lob0 adds one step and lob1 two. A higher code lowers the conversion gain and the off margin of the switches and raises their gate peak. The code 00 is the nominal setting. Every limit above is held at 00, except the rows at ss, 1.32 V and -20 C, which are held at 11.
 
 .. list-table::
    :header-rows: 1
@@ -356,6 +356,7 @@ lob1:0 is a binary code that steps v_lo, and with it the switch gate bias, upwar
      - I/Q gain, phase
      - Off level below x + V_th
      - Switch gate peak
+     - LNA V_DS over V_DSAT
    * - 1
      - 00
      - 0.742 V
@@ -363,8 +364,43 @@ lob1:0 is a binary code that steps v_lo, and with it the switch gate bias, upwar
      - 0.005 dB, -0.09 deg
      - 0.161 V
      - 1.244 V
+     - 93 mV
+   * - 1
+     - 01
+     - 0.776 V
+     - 24.51 dB
+     - -0.016 dB, -0.11 deg
+     - 0.134 V
+     - 1.273 V
+     - 103 mV
+   * - 1
+     - 10
+     - 0.812 V
+     - 24.04 dB
+     - 0.008 dB, -0.04 deg
+     - 0.105 V
+     - 1.307 V
+     - 112 mV
+   * - 1
+     - 11
+     - 0.846 V
+     - 23.38 dB
+     - -0.009 dB, -0.17 deg
+     - 0.077 V (under the 0.1 V limit)
+     - 1.338 V
+     - 119 mV
+   * - 0
+     - 00
+     - 0.742 V
+     - 19.33 dB
+     - 0.014 dB, -0.19 deg
+     - 0.167 V
+     - 1.245 V
+     - 97 mV
 
-Typical corner, extracted core. The row for gain = 1, lob1:0 = 00 is from the sign-off run of commit 6b90bf9.
+Typical corner, extracted core, chain runs with a -60 dBm input and no ripple. The first row is from the sign-off run of commit 6b90bf9. The others are from ``signoff sim signoff/rx.toml chain --corner tt --samples 0 --at ripple_vpp=0 --at vdd=1.2 --at temp=27`` with ``--at gain=1 --at lob1=0,1 --at lob0=0,1`` and with ``--at gain=0 --at lob1=0 --at lob0=0``, at commit 5b63bf5, whose circuits and reduced core netlist are those of the sign-off run. That sweep's run at 00 reproduced the sign-off run's figures exactly. Each run took 135 to 169 CPU seconds.
+
+The low-gain setting lowers the gain by 5.5 dB and is not held to the 20 dB of the full-gain rows. At lob1:0 = 11 the off level of the switches misses the 0.1 V of the switch_off_level row at the typical corner, so that code is outside the conditions that the sign-off covers (see `Conditions outside the corners`_).
 
 Supply rejection
 ----------------
@@ -437,7 +473,7 @@ The stack current follows the constant-gm reference, which moves with the rsil c
 Conditions outside the corners
 ------------------------------
 
-``make crossings`` ran the s11, stability, startup and chain benches once at each crossing of the supply, temperature and passive ranges that the three corners leave out, on the design of commit d29f20b with the extracted core. The run is recorded in the design notes under "Crossings". Every run started, and the full-gain conversion gain, the I/Q figures, S11, start-up, phase margin and gate peak met their limits at every crossing. Two project rows are missed at some crossings.
+``make crossings`` ran the s11, stability, startup and chain benches once at each crossing of the supply, temperature and passive ranges that the three corners leave out, on the design of commit d29f20b with the extracted core. The run is recorded in the design notes under "Crossings". Every run started, and the full-gain conversion gain, the I/Q figures, S11, start-up, phase margin and gate peak met their limits at every crossing. Two project rows are missed at some crossings. The case at lob1:0 = 11 with gain high is from the lob sweep under `Gain and LO bias settings`_ and was not part of ``make crossings``.
 
 .. list-table::
    :header-rows: 1
@@ -457,6 +493,10 @@ Conditions outside the corners
    * - tt, 27 C, 1.2 V, lob1:0 = 11, gain low
      - switch_off_level
      - 0.084 V
+     - at least 0.1 V
+   * - tt, 27 C, 1.2 V, lob1:0 = 11, gain high
+     - switch_off_level
+     - 0.077 V
      - at least 0.1 V
    * - ss, -20 C, 1.08 V, bcs
      - lna_headroom
@@ -579,7 +619,7 @@ Each step applies, in this order, an odd memoryless compression of the envelope,
    * - G_RE, G_IM
      - short-circuit current into node x per volt at rf_in, S
    * - K3, K5, A2_MAX
-     - compression c = 1 + K3 |u|² + K5 |u|⁴, with |u|² held at A2_MAX beyond the point where |u| c stops rising
+     - compression ``c = 1 + K3*a2 + K5*a2**2`` of the envelope, with ``a2 = abs(u)**2`` held at A2_MAX beyond the point where ``abs(u)*c`` stops rising
    * - B_I_RE, B_I_IM, B_Q_RE, B_Q_IM
      - current conversion from node x into the differential I and Q TIAs
    * - RL_HI, FP_HI, RL_LO, FP_LO
@@ -589,7 +629,7 @@ Each step applies, in this order, an odd memoryless compression of the envelope,
    * - HDI_K0, HDI_K1, HDI_F1, HDQ_K0, HDQ_K1, HDQ_F1
      - supply to differential I and Q, in the same form
 
-With K5 = 0 the input IP3 amplitude squared is 1/|K3|, and two tones of amplitude A give IM3 products of K3 A³. The supply couplings are measured at gain high.
+With K5 = 0 the square of the input IP3 amplitude is ``1/abs(K3)``, and two tones of amplitude A give IM3 products of ``K3*A**3``. The supply couplings are measured at gain high.
 
 Parameters
 ~~~~~~~~~~

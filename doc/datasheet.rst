@@ -5,52 +5,19 @@ Sumstack is a 2.4 GHz I/Q receiver front end for a BLE and 802.15.4 SoC on IHP S
 
 The IP contains no logic. The gain setting and the LO bias step are static pins that must be held while the receiver runs.
 
-Sources of the figures
-----------------------
-
-Every transistor figure in this datasheet comes from the sign-off run of commit 6b90bf9, extracted core, unless another run is named. In that run the stacked core (LNA, switches and TIAs) is the drawn layout, extracted by Magic and reduced by ``make extract``, while the inductors, the reference, the replica and its two loops are simulated as schematics. The circuits are the same as at commit d29f20b. The sign-off's own table labels these rows "met on the schematic", although the netlist of every run holds the extracted core. No figure in this datasheet comes from the real-number model, whose figures are listed as not yet run under `Real-number model`_.
-
-The three corners are these:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Process
-     - Supply
-     - Temperature
-     - Passives (rsil, cap_cmim)
-   * - typical (tt)
-     - tt
-     - 1.2 V
-     - 27 C
-     - typical
-   * - slow
-     - ss
-     - 1.08 V
-     - -20 C
-     - wcs
-   * - fast
-     - ff
-     - 1.32 V
-     - 85 C
-     - bcs
-
-Min and max in the tables below are the least and the greatest value over these three corners, and typ is the typical corner. The power row is the exception, because it is taken at 1.2 V and 27 C at each process corner.
-
 Block diagram
 -------------
 
 ::
 
-    vdd ──┬────────┬────────┬────────┬──────── bias_cgm ── replica (1/16 stack, loops A and B)
-         R_L‖C_L  R_L‖C_L  R_L‖C_L  R_L‖C_L                  │ v_gn    │ v_cg    │ v_lo (+ lob1:0)
-          ├ if_ip  ├ if_in  ├ if_qp  ├ if_qn                 │         │         │
-         M_CG     M_CG     M_CG     M_CG  ◄── v_cg ──────────┼─────────┘         │
-         M_S      M_S      M_S      M_S   ◄── lo_ip, lo_in, lo_qp, lo_qn ◄───────┘
-          └────────┴───┬────┴────────┘
-                       x ── L_x ── C_x ── vss
-    rf_in ── C_in ── L_g ── M_LNA ◄── R_g ◄── v_gn
+    vdd ──┬────────┬────────┬────────┬─────────────── bias_cgm ─ replica (1/16 stack, loops A and B)
+         R_L‖C_L  R_L‖C_L  R_L‖C_L  R_L‖C_L                         │ v_gn   │ v_cg   │ v_lo (+ lob1:0)
+          ├ if_ip  ├ if_in  ├ if_qp  ├ if_qn                        │        │        │
+         M_CG     M_CG     M_CG     M_CG  ◄── v_cg ─────────────────┼────────┘        │
+         M_S      M_S      M_S      M_S   ◄── lo_ip, lo_in, lo_qp, lo_qn (biased at v_lo)
+          └────────┴───┬────┴────────┘                              │
+                       x ── L_x ── C_x ── vss                       │
+    rf_in ── C_in ── L_g ── M_LNA ◄── R_g ◄── v_gn ────────────────┘
                             L_s ── vss
 
 The LNA is an inductively degenerated common-source stage. Its drain current flows into node x, where four switches driven by the 25 % LO steer it in turn into one of four common-gate TIAs. Each TIA is loaded by an rsil R_L of 400 ohm and a 10 pF cap_cmim, whose pole near 40 MHz passes the 10 MHz IF and rejects the LO. L_x resonates node x at 2.44 GHz and C_x blocks its DC path. L_g, L_s and L_x are lumped inductor models with a Q of 10 and are not part of the drawn core. Loop A of the replica sets the stack current through v_gn, and loop B holds node x at its target through v_cg.
@@ -100,7 +67,7 @@ The pins are those of the subcircuit ``rx_frontend`` in its SPICE netlist.
      - CMOS level, vss or vdd
      - LO bias step, both low for the nominal bias
 
-The v_lo and IF common-mode levels are the window means of the chain runs without ripple. The testbenches load every IF output with 1 pF and drive rf_in from a 50 ohm source with a 150 fF pad estimate.
+The v_lo and IF common-mode levels are the window means of the chain runs without ripple in the sign-off run of commit 6b90bf9, extracted core. The testbenches load every IF output with 1 pF and drive rf_in from a 50 ohm source with a 150 fF pad estimate.
 
 Operating conditions
 --------------------
@@ -152,7 +119,40 @@ The LO phases enter at the switch gates, which are biased at v_lo inside the IP,
 
 Each picosecond of extra Q pulse width moves the I/Q gain by -0.10 dB and the I/Q phase by 0.13 degree, and each picosecond of Q delay moves the phase by 0.48 degree. These sensitivities come from two chain runs at tt on the extracted core of commit d29f20b, as recorded in the design notes under "LO driver". The width and skew budget takes about a third of each I/Q limit and leaves the rest to the core's own mismatch.
 
-The swing at the gate follows the LO chain's supply through the fixed coupling capacitor. In the sign-off chain runs the testbench's driver gave 0.56 V pp at the typical corner, 0.45 V pp at the slow corner (1.08 V) and 0.56 V pp at the fast corner (1.32 V), taken from the highest and lowest level of lo_ip over the measurement window. The peak gate voltage must stay at or below 1.5 V (see `Electrical characteristics`_), so a larger swing than the requirement must not be used.
+The swing at the gate depends on the LO chain's supply and on the process. In the chain runs of the sign-off run of commit 6b90bf9 the testbench's driver gave 0.56 V pp at the typical corner, 0.45 V pp at the slow corner (1.08 V) and 0.56 V pp at the fast corner (1.32 V), taken from the highest and lowest level of lo_ip over the measurement window, so the ratio of 0.46 in the requirement is that of the typical corner, and the slow and fast corners gave about 0.42. The peak gate voltage must stay at or below 1.5 V (see `Electrical characteristics`_), so a larger swing than the requirement must not be used.
+
+Sources of the figures
+----------------------
+
+Every transistor figure in this datasheet comes from the sign-off run of commit 6b90bf9, extracted core, unless another run is named. In that run the stacked core (LNA, switches and TIAs) is the drawn layout, extracted by Magic and reduced by ``make extract``, while the inductors, the reference, the replica and its two loops are simulated as schematics. The circuits are the same as at commit d29f20b. The sign-off's own table labels these rows "met on the schematic", although the netlist of every run holds the extracted core. No figure in this datasheet comes from the real-number model, whose figures are listed as not yet run under `Real-number model`_.
+
+The three corners are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Passives (rsil, cap_cmim)
+   * - typical (tt)
+     - tt
+     - 1.2 V
+     - 27 C
+     - typical
+   * - slow
+     - ss
+     - 1.08 V
+     - -20 C
+     - wcs
+   * - fast
+     - ff
+     - 1.32 V
+     - 85 C
+     - bcs
+
+Min and max in the tables below are the least and the greatest value over these three corners, and typ is the typical corner. The power row is the exception, because it is taken at 1.2 V and 27 C at each process corner.
 
 Electrical characteristics
 --------------------------
@@ -400,7 +400,7 @@ lob1:0 is a binary code that steps v_lo, and with it the switch gate bias, upwar
 
 Typical corner, extracted core, chain runs with a -60 dBm input and no ripple. The first row is from the sign-off run of commit 6b90bf9. The others are from ``signoff sim signoff/rx.toml chain --corner tt --samples 0 --at ripple_vpp=0 --at vdd=1.2 --at temp=27`` with ``--at gain=1 --at lob1=0,1 --at lob0=0,1`` and with ``--at gain=0 --at lob1=0 --at lob0=0``, at commit 5b63bf5, whose circuits and reduced core netlist are those of the sign-off run. That sweep's run at 00 reproduced the sign-off run's figures exactly. Each run took 135 to 169 CPU seconds.
 
-The low-gain setting lowers the gain by 5.5 dB and is not held to the 20 dB of the full-gain rows. At lob1:0 = 11 the off level of the switches misses the 0.1 V of the switch_off_level row at the typical corner, so that code is outside the conditions that the sign-off covers (see `Conditions outside the corners`_).
+The low-gain setting lowers the gain by 5.5 dB and is not held to the 20 dB of the full-gain rows. At lob1:0 = 11 the off level of the switches misses the 0.1 V of the switch_off_level row even at the typical corner. No sign-off row covers this case, and it is listed with the crossings under `Conditions outside the corners`_.
 
 Supply rejection
 ----------------
@@ -429,7 +429,7 @@ S11 is taken with the LO held in one state at its running levels and the IF port
 Start-up
 --------
 
-The constant-gm reference has its own start-up circuit, and the replica's loops settle the stack bias from it. Start-up is timed from vdd reaching 1.08 V to the moment the stack current stays within 2 % of its final value. It is run for supply ramps of 10 ns, 1 us and 100 us, and once more from the zero-current state with the supply already up. The value given is the slowest of these four cases, with the LO idle.
+The constant-gm reference has its own start-up circuit, and the replica's loops settle the stack bias from it. Start-up is timed from vdd reaching 1.08 V to the moment the stack current stays within 2 % of its final value. It is run for supply ramps of 10 ns, 1 us and 100 us, and once more from the zero-current state with the supply already up. The value given is the slowest of these cases, with the LO idle.
 
 .. list-table::
    :header-rows: 1
@@ -503,7 +503,7 @@ Conditions outside the corners
      - 45 mV
      - at least 50 mV
 
-At these crossings the I/Q gain and phase errors stay within 0.05 dB and 0.25 degree. Both misses are open items of the sign-off and are not mended, because a lower v_lo or loop B target trades against the gate rating and the room at the other corners.
+At these crossings the I/Q gain and phase errors stay within 0.05 dB and 0.25 degree. The misses found by ``make crossings`` are listed as open items of the sign-off. They are not mended, because a lower v_lo or loop B target trades against the gate rating and the room at the other corners.
 
 Layout
 ------
@@ -568,7 +568,7 @@ The switches, the CG devices and the load capacitors are drawn as 2 by 4 common-
      - 241.6 to 304.1
      - 251.9 to 252.5
 
-The pin shapes were read from ``build/rx_core.gds`` as drawn by ``make layout`` at this commit.
+The pin shapes were read from ``build/rx_core.gds`` as drawn by ``make layout``. The layout script is unchanged since commit 6b90bf9.
 
 Real-number model
 -----------------
@@ -725,7 +725,7 @@ The model's figures below are not measured yet. They will be filled in from the 
 Plots
 -----
 
-``make plots`` installs matplotlib and runs ``doc/plots.py`` on ``build/signoff/rx``. The script takes the run folder as its argument, writes ``gain.png``, ``s11.png``, ``psrr.png`` and ``if_spectrum.png`` into ``doc/``, and fails with a message for every plot whose run or table is missing. Each plot names the run folder it was drawn from. The psrr, spectrum and S11 plots in this datasheet were drawn from the runs named in their captions.
+``make plots`` installs matplotlib and runs ``doc/plots.py`` on ``build/signoff/rx``. The script takes the run folder as its argument, writes ``gain.png``, ``s11.png``, ``psrr.png`` and ``if_spectrum.png`` into ``doc/``, and fails with a message for every plot whose run or table is missing. ``--only`` draws some of the plots and ``--out`` names another folder for them. Each plot names the run folder it was drawn from. The psrr, spectrum and S11 plots in this datasheet were drawn from the runs named in their captions.
 
 Open items
 ----------
@@ -733,6 +733,6 @@ Open items
 The sign-off of the front end is open on these items:
 
 - The model is not built yet, so the row model_gain and the stretch row iip3_stretch are not measured.
-- The whole sign-off took 641 CPU minutes and 95 minutes on 8 cores (psrr 489 minutes in 19 runs, chain 127 minutes in 34 runs), against the 200 CPU minutes that a 2-core CI machine allows. Every looser tolerance, integration method and shorter window that cut the steps moved a figure by more than a tenth of its margin, as recorded in the design notes under "Sign-off CPU time".
+- The whole sign-off run (``.ci/run``) took 641 CPU minutes and 95 minutes of wall time on 8 cores (psrr 489 minutes in 19 runs, chain 127 minutes in 34 runs), against the 200 CPU minutes that a 2-core CI machine allows. Every looser tolerance, integration method and shorter window that cut the steps moved a figure by more than a tenth of its margin, as recorded in the design notes under "Sign-off CPU time".
 - The crossing misses of switch_off_level and lna_headroom listed under `Conditions outside the corners`_.
 - The kit's own KLayout LVS deck, run outside CI by ``make kit-lvs``, reports a mismatch on the drawn core for the reasons listed in the design notes under "Kit LVS deck". The sign-off's LVS, which gates, matches.

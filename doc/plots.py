@@ -185,7 +185,7 @@ def draw_gain(run, output, origin):
         axes.plot(COMPRESSION_LEVELS_DBM, points[corner]["i"], "o", color=colour, label=f"transistors {corner}, I")
         axes.plot(COMPRESSION_LEVELS_DBM, points[corner]["q"], "s", color=colour, fillstyle="none",
                   label=f"transistors {corner}, Q")
-    axes.axhline(GAIN_LIMIT_DB, color="0.3", linewidth=0.8, linestyle=":")
+    axes.axhline(GAIN_LIMIT_DB, color="0.3", linewidth=0.8, linestyle=":", label="limit")
     axes.set_xlabel("available input power (dBm)")
     axes.set_ylabel("conversion gain (dB)")
     finish(chart, axes, output / "gain.png", origin, columns=2)

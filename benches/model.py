@@ -56,7 +56,7 @@ def assemble(deck, folder, env, params=None, driver=False, name=None):
 
 
 def run_all(jobs, folder):
-    """Runs up to two ngspice decks side by side; returns the CPU seconds of each, by deck name."""
+    """Runs the decks side by side, two at most by the callers, and returns the CPU seconds of each by deck name."""
     seconds = {}
     running = {}
     for deck in jobs:
@@ -94,6 +94,11 @@ def finished(deck, folder):
     if problems:
         return [f"{deck.name}: {problems[0]} (see {deck.stem}.log)"]
     return []
+
+
+def gain_error(model, chain):
+    """The larger of the I and Q gain differences between the model and the chain, in dB."""
+    return max(abs(model[name] - chain[name]) for name in ("cg_i_db", "cg_q_db"))
 
 
 def main():
@@ -134,7 +139,7 @@ def main():
 
     for name in ("cg_i_db", "cg_q_db", "iq_gain_db", "iq_phase_deg"):
         figures["chain_" + name] = chain_figures[name]
-    figures["cg_error_db"] = max(abs(figures["cg_i_db"] - chain_figures["cg_i_db"]), abs(figures["cg_q_db"] - chain_figures["cg_q_db"]))
+    figures["cg_error_db"] = gain_error(figures, chain_figures)
     for deck, seconds in cpu.items():
         figures[f"{deck}_cpu_s"] = seconds
     figures["model_cpu_s"] = sum(cpu.values())

@@ -7,8 +7,6 @@ Sumstack model blocks: LNA transconductance, TIA load and LNA compression
 .param frf=2.44e9 lowest_dbm=-50 step_db=2 levels=21
 .param settle_periods=4 window_periods=4
 .csparam frf={frf}
-.csparam lowest_dbm={lowest_dbm}
-.csparam step_db={step_db}
 .csparam levels={levels}
 .csparam settle_periods={settle_periods}
 .csparam window_periods={window_periods}
@@ -43,7 +41,7 @@ vlo_low lo_low 0 0
 
 * x held at the replica's x behind x_ohms
 * The level behind the resistor adds x_ohms times the LNA's DC current, taken
-* through a 1e6 s filter, so x sits at v(xrep) at DC and the source is still at RF.
+* through a 1e6 s filter, so x sits at v(xrep) at DC while the level stays still at RF.
 rx x xr {x_ohms}
 vhold xset xr 0
 bset xset 0 v=v(xrep) + {x_ohms} * v(dc_amps)
@@ -98,11 +96,11 @@ else
   ac lin 1 2.44e9 2.44e9
   wrdata model_lna_loaded.dat v(source_ac) v(source) v(rf_in)
 
-  save v(source) v(rf_in) i(vhold) i(vtank) v(x) v(vgn)
+  save v(source) v(rf_in) i(vhold) i(vtank) v(vgn)
   * one more period, because the stop time reaches tran with six digits
   let stop_time = (levels * (settle_periods + window_periods) + 1) / frf
   tran 10p $&stop_time 0 10p
-  wrdata model_compression.dat v(source) v(rf_in) i(vhold) i(vtank) v(x) v(vgn)
+  wrdata model_compression.dat v(source) v(rf_in) i(vhold) i(vtank) v(vgn)
   echo "frf $&frf" > model_compression_levels.txt
   echo "levels $&levels" >> model_compression_levels.txt
   echo "settle_periods $&settle_periods" >> model_compression_levels.txt

@@ -43,13 +43,13 @@ cl_in if_in 0 1p
 cl_qp if_qp 0 1p
 cl_qn if_qn 0 1p
 
-.save v(x) i(vinject) i(vtank) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(vgn) v(xrep)
+.save v(x) i(vinject) i(vtank) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(vgn)
 .tran 10p 150n 0 10p
 
 .control
 run
 set wr_singlescale wr_vecnames
-wrdata model_mixer.dat v(x) i(vinject) i(vtank) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(vgn) v(xrep)
+wrdata model_mixer.dat v(x) i(vinject) i(vtank) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(vgn)
 quit
 .endc
 .end

@@ -82,7 +82,7 @@ def runs(tmp_path):
         "v(if_ip)": IF_LEVEL + cosine(if_i / 2, 10e6, time) + 1e-3 * np.cos(2 * math.pi * 4 * FLO * time),
         "v(if_in)": IF_LEVEL - cosine(if_i / 2, 10e6, time),
         "v(if_qp)": IF_LEVEL + cosine(if_q / 2, 10e6, time), "v(if_qn)": IF_LEVEL - cosine(if_q / 2, 10e6, time),
-        "v(vgn)": time * 0 + 0.536, "v(xrep)": time * 0 + 0.3195})
+        "v(vgn)": time * 0 + 0.536})
 
     # compression, 21 levels of 8 periods from -50 dBm in 2 dB steps
     (tmp_path / "model_compression_levels.txt").write_text("frf 2.44E+09\nlevels 21\nsettle_periods 4\nwindow_periods 4\n")
@@ -93,7 +93,7 @@ def runs(tmp_path):
     rf_in = 0.97 * amplitude * np.sin(2 * math.pi * FRF * time)
     write_table(tmp_path / "model_compression.dat", ("time", time), {
         "v(source)": 2 * amplitude * np.sin(2 * math.pi * FRF * time), "v(rf_in)": rf_in,
-        "i(vhold)": -0.4 * gain * rf_in, "i(vtank)": 0.6 * gain * rf_in, "v(x)": time * 0 + 0.32, "v(vgn)": time * 0 + 0.536})
+        "i(vhold)": -0.4 * gain * rf_in, "i(vtank)": 0.6 * gain * rf_in, "v(vgn)": time * 0 + 0.536})
 
     frequency = np.logspace(6, 8, 21)
     (tmp_path / "model_supply_op.txt").write_text("x_v 0.3194\nxrep_v 0.3195\nvgn_v 0.536\nlo_v 0.90\nsupply_amps 0.0035\n")

@@ -21,7 +21,7 @@ PARTS = ("spice/rx_frontend.sp", "spice/replica.sp")
 LO_DRIVER = "benches/lo_driver.sp"
 CHAIN_PARAMS = {"ripple_vpp": 0, "gain": 1, "lob1": 0, "lob0": 0}
 PRINTED = ("cg_error_db", "iip3_dbm", "p1db_dbm", "gain_change_28_db", "cg_i_db", "cg_q_db", "cg_low_i_db", "cg_low_q_db",
-           "iq_gain_db", "iq_phase_deg", "psrr_db", "psrr_cm_db")
+           "iq_gain_db", "iq_phase_deg", "psrr_db", "psrr_cm_db", "mixer_change_28_db")
 INCLUDE = re.compile(r"^\s*\.include\b", re.IGNORECASE)
 
 
@@ -124,6 +124,7 @@ def main():
         cpu |= run_all([compression], folder)
 
         params = derive.write_params(folder, env["SIGNOFF_CORNER"], vdd)
+        _, mixer_ratio = derive.mixer_compression(folder)
         chain_figures = ifmeasure.chain(folder)
     except (RunError, derive.DeriveError, ifmeasure.MeasureError) as error:
         print(f"model failed: {error}", file=sys.stderr)
@@ -140,6 +141,7 @@ def main():
     for name in ("cg_i_db", "cg_q_db", "iq_gain_db", "iq_phase_deg"):
         figures["chain_" + name] = chain_figures[name]
     figures["cg_error_db"] = gain_error(figures, chain_figures)
+    figures["mixer_change_28_db"] = 20 * math.log10(mixer_ratio)
     for deck, seconds in cpu.items():
         figures[f"{deck}_cpu_s"] = seconds
     figures["model_cpu_s"] = sum(cpu.values())

@@ -3,8 +3,8 @@ Sumstack model blocks: mixer and TIAs driven by an RF current into node x
 .include ../benches/lo_driver.sp
 
 .param flo=2.43e9 frf=2.44e9
-* the LNA's current at -60 dBm, from its held-x run
-.param inject_amps=31u
+* the LNA's current at -60 dBm, from its held-x run, and the step to -28 dBm
+.param inject_amps=31u large_ratio=39.81
 
 vdd vdd 0 {vdd}
 vddlo vddlo 0 {vdd}
@@ -35,7 +35,9 @@ xwlo vlo 0 cparasitic c=30f
 xlo vddlo 0 lo_ip lo_qp lo_in lo_qn lo_driver flo={flo}
 
 * rf current into x
-iinject 0 inject dc 0 sin(0 {inject_amps} {frf})
+* The level steps up at 150 ns, a zero crossing of the tone, and the second
+* window from 200 to 300 ns gives the compression after node x.
+binject 0 inject i=(time < 150n ? {inject_amps} : {inject_amps * large_ratio}) * sin(2 * pi * {frf} * time)
 vinject inject x 0
 
 cl_ip if_ip 0 1p
@@ -44,7 +46,7 @@ cl_qp if_qp 0 1p
 cl_qn if_qn 0 1p
 
 .save v(x) i(vinject) i(vtank) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(vgn)
-.tran 10p 150n 0 10p
+.tran 10p 300n 0 10p
 
 .control
 run

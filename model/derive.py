@@ -16,6 +16,8 @@ SMALL_AMPLITUDE = 316.2e-6
 FRF = 2.44e9
 FIF = 10e6
 WINDOW = (50e-9, 150e-9)
+# the mixer run's second window, with the current of -28 dBm
+LARGE_WINDOW = (200e-9, 300e-9)
 POLE_FIT = (1e6, 40e6)
 T_STEP = 0.5e-9
 
@@ -209,11 +211,11 @@ def conversion(if_tone, rf_tone, load_ohms, pole_hz, frequency=FIF):
     return complex(if_tone / rf_tone / (load_ohms / (1 + 1j * frequency / pole_hz)))
 
 
-def mixer_table(folder):
+def mixer_table(folder, window=WINDOW):
     path = Path(folder) / "model_mixer.dat"
     data = table(path)
     time = column(data, "time", path)
-    start, stop = WINDOW
+    start, stop = window
     try:
         check_bias(window_mean(time, column(data, "v(vgn)", path), start, stop), "model_mixer.dat")
         injected = tone(time, column(data, "i(vinject)", path), FRF, start, stop)
@@ -227,6 +229,26 @@ def mixer_table(folder):
         raise DeriveError(f"{path}: {error}") from None
     level = np.mean([window_mean(time, column(data, f"v(if_{port})", path), start, stop) for port in ("ip", "in", "qp", "qn")])
     return injected, tones, float(level)
+
+
+def mixer_compression(folder):
+    """K of the mixer's gain 1 + K |i|^2 against the RF current into x, from its two windows, and the gain ratio.
+
+    The ratio is the geometric mean of I and Q. One large level fixes a cubic term only.
+    """
+    small_current, small, _ = mixer_table(folder, WINDOW)
+    large_current, large, _ = mixer_table(folder, LARGE_WINDOW)
+    if not abs(large_current) > abs(small_current):
+        raise DeriveError("the mixer run's second window has no larger current than its first")
+    ratios = [abs(large[name] / large_current) / abs(small[name] / small_current) for name in ("i", "q")]
+    ratio = math.sqrt(ratios[0] * ratios[1])
+    return (ratio - 1) / abs(large_current) ** 2, ratio
+
+
+def combined_gain(amplitude, gain, transfer, mixer_k):
+    """The LNA's gain curve times the mixer's, at the current that the LNA puts into x at each level."""
+    current = abs(transfer) * amplitude * gain / gain[0]
+    return gain * (1 + mixer_k * current**2)
 
 
 def x_load_ohms(folder):
@@ -308,7 +330,12 @@ def derive(folder, corner, vdd):
     # the same TIA current in the low-gain load
     found["VIF_LO"] = vdd - (vdd - level) * found["RL_LO"] / found["RL_HI"]
 
+    # compression of the LNA with x loaded, and of the switches and TIAs after x
     amplitude, gain = compression_points(folder)
+    mixer_k, _ = mixer_compression(folder)
+    gain = combined_gain(amplitude, gain, transfer, mixer_k)
+    positive = np.flatnonzero(gain <= 0)
+    gain = gain[:positive[0]] if len(positive) else gain
     fitted = compressed_range(gain)
     found["K3"], found["K5"], error = compression_fit(amplitude[:fitted], gain[:fitted])
     if error > COMPRESSION_RESIDUAL_DB:

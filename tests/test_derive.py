@@ -54,6 +54,28 @@ def cosine(phasor, frequency, time):
     return abs(phasor) * np.cos(2 * math.pi * frequency * time + np.angle(phasor))
 
 
+def write_mixer(folder, ratio_i, ratio_q):
+    """Mixer run at -60 dBm worth of current, then 39.81 times as much between the windows, whose I and Q gains change by the ratios."""
+    time = np.arange(0, 300e-9 + 1e-15, 5e-12)
+    large = time > 175e-9
+    small_current = 40e-6 * np.exp(0.3j)
+    current = np.where(large, 39.81, 1.0) * small_current
+    node = 1 / (1 / CORE_OHMS + 0.02j)
+    pole = 1 / (1 + 1j * 10e6 / LOAD_HI[1])
+    if_i = B_I * current * LOAD_HI[0] * pole * np.where(large, ratio_i, 1.0)
+    if_q = B_Q * current * LOAD_HI[0] * pole * np.where(large, ratio_q, 1.0)
+
+    def wave(phasor, frequency):
+        return abs(phasor) * np.cos(2 * math.pi * frequency * time + np.angle(phasor))
+
+    write_table(folder / "model_mixer.dat", ("time", time), {
+        "v(x)": 0.3 + wave((current - TANK) * node, FRF), "i(vinject)": wave(current, FRF), "i(vtank)": cosine(TANK, FRF, time),
+        "v(if_ip)": IF_LEVEL + wave(if_i / 2, 10e6) + 1e-3 * np.cos(2 * math.pi * 4 * FLO * time),
+        "v(if_in)": IF_LEVEL - wave(if_i / 2, 10e6),
+        "v(if_qp)": IF_LEVEL + wave(if_q / 2, 10e6), "v(if_qn)": IF_LEVEL - wave(if_q / 2, 10e6),
+        "v(vgn)": time * 0 + 0.536})
+
+
 @pytest.fixture
 def runs(tmp_path):
     """A run folder whose tables hold the values above."""
@@ -69,20 +91,7 @@ def runs(tmp_path):
     write_table(tmp_path / "model_tia_hi.dat", ("frequency", frequency), {"v(if_ip)": one_pole(*LOAD_HI, frequency)})
     write_table(tmp_path / "model_tia_lo.dat", ("frequency", frequency), {"v(if_ip)": one_pole(*LOAD_LO, frequency)})
 
-    # mixer run, 5 ps points over the window
-    time = np.arange(0, 150e-9 + 1e-15, 5e-12)
-    injected = 40e-6 * np.exp(0.3j)
-    node = 1 / (1 / CORE_OHMS + 0.02j)
-    x = (injected - TANK) * node
-    pole = 1 / (1 + 1j * 10e6 / LOAD_HI[1])
-    if_i = B_I * injected * LOAD_HI[0] * pole
-    if_q = B_Q * injected * LOAD_HI[0] * pole
-    write_table(tmp_path / "model_mixer.dat", ("time", time), {
-        "v(x)": 0.3 + cosine(x, FRF, time), "i(vinject)": cosine(injected, FRF, time), "i(vtank)": cosine(TANK, FRF, time),
-        "v(if_ip)": IF_LEVEL + cosine(if_i / 2, 10e6, time) + 1e-3 * np.cos(2 * math.pi * 4 * FLO * time),
-        "v(if_in)": IF_LEVEL - cosine(if_i / 2, 10e6, time),
-        "v(if_qp)": IF_LEVEL + cosine(if_q / 2, 10e6, time), "v(if_qn)": IF_LEVEL - cosine(if_q / 2, 10e6, time),
-        "v(vgn)": time * 0 + 0.536})
+    write_mixer(tmp_path, 1.0, 1.0)
 
     # compression, 21 levels of 8 periods from -50 dBm in 2 dB steps
     (tmp_path / "model_compression_levels.txt").write_text("frf 2.44E+09\nlevels 21\nsettle_periods 4\nwindow_periods 4\n")
@@ -243,3 +252,42 @@ def test_non_finite_value_fails(runs):
     (runs / "model_lna_op.txt").write_text("lna_dc_amps nan\nvgn_v 0.536\nx_v 0.3195\nxrep_v 0.3195\n")
     with pytest.raises(derive.DeriveError):
         derive.derive(runs, "tt", 1.2)
+
+
+@pytest.mark.parametrize("ratio_i, ratio_q", [(0.94, 0.90), (0.90, 0.94)])
+def test_mixer_compression(runs, ratio_i, ratio_q):
+    write_mixer(runs, ratio_i, ratio_q)
+    k, ratio = derive.mixer_compression(runs)
+    assert ratio == pytest.approx(math.sqrt(ratio_i * ratio_q), rel=1e-4)
+    assert k == pytest.approx((ratio - 1) / (39.81 * 40e-6) ** 2, rel=2e-3)
+    assert k < 0
+
+
+def test_mixer_compression_needs_a_larger_second_window(runs):
+    text = (runs / "model_mixer.dat").read_text().splitlines()
+    header, rows = text[0], [line.split() for line in text[1:]]
+    column = header.split().index("i(vinject)")
+    for row in rows:
+        if float(row[0]) > 175e-9:
+            row[column] = f"{float(row[column]) / 39.81 / 2:.12e}"
+    (runs / "model_mixer.dat").write_text("\n".join([header] + [" ".join(row) for row in rows]) + "\n")
+    with pytest.raises(derive.DeriveError):
+        derive.mixer_compression(runs)
+
+
+def test_combined_gain():
+    amplitude = np.array([1e-3, 1e-2])
+    gain = np.array([0.12, 0.108])
+    # at 1e-2 V the LNA gives 0.9 of its small gain, so x carries 0.1 * 1e-2 * 0.9 A
+    combined = derive.combined_gain(amplitude, gain, 0.1 - 0.0j, -100.0)
+    assert combined[1] == pytest.approx(0.108 * (1 - 100 * (0.1 * 1e-2 * 0.9) ** 2), rel=1e-12)
+    assert combined[0] == pytest.approx(0.12 * (1 - 100 * (0.1 * 1e-3) ** 2), rel=1e-12)
+    # a gain that grows after x raises the curve
+    assert derive.combined_gain(amplitude, gain, 0.1j, 100.0)[1] > 0.108
+
+
+def test_derive_folds_in_the_mixer_compression(runs):
+    plain = derive.derive(runs, "tt", 1.2)
+    write_mixer(runs, 0.93, 0.93)
+    folded = derive.derive(runs, "tt", 1.2)
+    assert folded["K3"] < plain["K3"] - 1

@@ -124,7 +124,7 @@ The swing at the gate depends on the LO chain's supply and on the process. In th
 Sources of the figures
 ----------------------
 
-Every transistor figure in this datasheet comes from the sign-off run of commit 6b90bf9, extracted core, unless another run is named. In that run the stacked core (LNA, switches and TIAs) is the drawn layout, extracted by Magic and reduced by ``make extract``, while the inductors, the reference, the replica and its two loops are simulated as schematics. The circuits are the same as at commit d29f20b. The sign-off's own table labels these rows "met on the schematic", although the netlist of every run holds the extracted core. No figure in this datasheet comes from the real-number model, whose figures are listed as not yet run under `Real-number model`_.
+Every transistor figure in this datasheet comes from the sign-off run of commit 6b90bf9, extracted core, unless another run is named. In that run the stacked core (LNA, switches and TIAs) is the drawn layout, extracted by Magic and reduced by ``make extract``, while the inductors, the reference, the replica and its two loops are simulated as schematics. The circuits are the same as at commit d29f20b. The sign-off's own table labels these rows "met on the schematic", although the netlist of every run holds the extracted core. The figures of the real-number model are given apart, under `Real-number model`_, with the runs that made them.
 
 The three corners are these:
 
@@ -617,7 +617,7 @@ Each step applies, in this order, an odd memoryless compression of the envelope,
    * - VIF_HI, VIF_LO
      - IF common mode at gain high and low, V
    * - G_RE, G_IM
-     - short-circuit current into node x per volt at rf_in, S
+     - short-circuit current into node x per volt at rf_in, where rf_in is taken with x loaded as the running switches load it, S
    * - K3, K5, A2_MAX
      - compression ``c = 1 + K3*a2 + K5*a2**2`` of the envelope, with ``a2 = abs(u)**2`` held at A2_MAX beyond the point where ``abs(u)*c`` stops rising
    * - B_I_RE, B_I_IM, B_Q_RE, B_Q_IM
@@ -634,14 +634,38 @@ With K5 = 0 the square of the input IP3 amplitude is ``1/abs(K3)``, and two tone
 Parameters
 ~~~~~~~~~~
 
-The parameters of one corner are derived from block runs at that corner. ``benches/model.py`` assembles each block deck (``benches/model_*.sp``) with the netlist that the sign-off simulates, which holds the extracted core, runs ngspice and then ``model/derive.py``. The script writes ``params.svh`` in the run folder, one ``localparam real`` line for each parameter, and the testbench ``model/tb_rx_frontend.sv`` includes it. ``params.svh`` is generated and must not be edited.
+The parameters of one corner are derived from block runs at that corner, never from the chain that the model is compared with. Every block run simulates the extracted core, isolated by what the deck does at its ports, with the real reference, replica and loops for its bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block run
+     - What it holds
+     - Parameters
+   * - ``model_lna.sp``, AC
+     - the LNA with its input network, x held at the replica's x, the switches off
+     - G (short-circuit current into x), RL and FP at both gain settings from a test current into if_ip
+   * - ``model_mixer.sp``, transient
+     - switches and TIAs running with the LO driver, the LNA carrying only its bias, a 2.44 GHz current into x at the level of -60 dBm to 150 ns and of -28 dBm after it
+     - B_I, B_Q, VIF_HI, the core's input resistance at x, and the compression after x
+   * - ``model_lna.sp``, transient
+     - the LNA with x loaded by the tank and that resistance, 21 levels from -50 to -10 dBm
+     - the LNA's compression, and v(rf_in) with x loaded for G
+   * - ``model_supply.sp``, AC
+     - core, bias and tank with the four LO pins held at one level, x at the replica's x
+     - the common-mode and differential supply couplings
+
+K3, K5 and A2_MAX are fitted to the product of the LNA's gain curve and the mixer's, where the mixer's gain falls as 1 + K |i|^2 with the current into x and K is fixed by its -28 dBm window. The fit runs up to the first level that has lost 1 dB. ``benches/model.py`` assembles each block deck (``benches/model_*.sp``) with the netlist that the sign-off simulates, which holds the extracted core, runs ngspice and then ``model/derive.py``. The script writes ``params.svh`` in the run folder, one ``localparam real`` line for each parameter, and the testbench ``model/tb_rx_frontend.sv`` includes it. ``params.svh`` is generated and must not be edited.
 
 Limitations
 ~~~~~~~~~~~
 
 The model leaves out the following, and a chip simulation that depends on any of them must use the transistor netlist.
 
-- The LO bias step (lob1:0), the LO's own waveform, frequency, phase noise and drive level. The model assumes a correct LO as specified under `LO input`_.
+- The LO bias step (lob1:0). The transistors lose 0.35, 0.82 and 1.48 dB at codes 01, 10 and 11 (see `Gain and LO bias settings`_), and the model keeps the gain of code 00.
+- The LO's own waveform, frequency, phase noise and drive level. The model assumes a correct LO as specified under `LO input`_.
+- Part of the compression. At -28 dBm the model loses 0.08, 0.66 and 0.06 dB at tt, slow and fast, where the transistors' compression row loses 0.31, 0.83 and 0.36 dB. The model's 1 dB point and IIP3 are therefore optimistic by a few dB.
+- The LO's own mixing of the supply ripple. The differential couplings come from an AC run in a held LO state, where only the layout's asymmetry reaches the differential outputs, so the model rejects supply ripple by about 72 dB against the transistors' 52 to 55 dB.
 - Noise of every kind.
 - The input match. The model takes the voltage at a matched rf_in and has no input impedance.
 - Even-order distortion, DC offsets, and mixing at harmonics of the LO.
@@ -659,12 +683,12 @@ The sign-off runs the model as the bench ``model`` once per corner. The bench pr
    vvp RUNFOLDER/tb +a1=316.2e-6 +f1=10e6 +a2=0 +f2=0 +gain=1 +vdd=1.2 +ripple=0 +fripple=1e6 \
        +tstart=200e-9 +tstop=300e-9 +out=RUNFOLDER/out.dat
 
-The testbench takes two envelope tones (a1 and a2 in V peak, f1 and f2 as offsets from the LO), the gain pin, the DC supply, ripple tones of a given peak, the time span and the output file. It writes one line for each step, "time if_ip if_in if_qp if_qn", and a last line "end". These commands were not run for this datasheet, because the model was not yet in the tree.
+The testbench takes two envelope tones (a1 and a2 in V peak, f1 and f2 as offsets from the LO), the gain pin, the DC supply, ripple tones of a given peak, the time span and the output file. It writes one line for each step, "time if_ip if_in if_qp if_qn", and a last line "end". These commands were run on the ``params.svh`` of the typical corner from ``signoff sim signoff/rx.toml model --corner tt --samples 0`` at commit 884e122.
 
 Model figures
 ~~~~~~~~~~~~~
 
-The model's figures below are not measured yet. They will be filled in from the sign-off run that first includes the model. The cases are a -60 dBm tone at +10 MHz for the gains, two equal tones at +10 and +11 MHz for IIP3, a sweep from -60 to -10 dBm in 2 dB steps for the 1 dB point, and eight 8 mV peak tones from 1 to 20 MHz on vdd with no RF for the supply rejection.
+The figures below are from ``signoff sim signoff/rx.toml model --corner C --samples 0`` at commit 884e122, on the extracted core, for C = tt, slow and fast. The cases are a -60 dBm tone at +10 MHz for the gains, two equal tones at +10 and +11 MHz for IIP3, a sweep from -60 to -10 dBm in 2 dB steps for the 1 dB point, and eight 8 mV peak tones from 1 to 20 MHz on vdd with no RF for the supply rejection. The chain run is the bench's own, with the chain deck of the sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -674,53 +698,70 @@ The model's figures below are not measured yet. They will be filled in from the 
      - slow
      - fast
      - Limit
-   * - model gain less transistor gain, larger of I and Q (cg_error_db)
-     - not yet run
-     - not yet run
-     - not yet run
+   * - model gain less transistor gain, larger of I and Q (model_gain)
+     - 0.19 dB
+     - 0.15 dB
+     - 0.29 dB
      - at most 1 dB
-   * - conversion gain, I and Q, gain high
-     - not yet run
-     - not yet run
-     - not yet run
+   * - conversion gain, I and Q, gain high, model
+     - 24.67, 24.71 dB
+     - 23.91, 23.93 dB
+     - 24.68, 24.67 dB
      -
-   * - conversion gain, I and Q, gain low
-     - not yet run
-     - not yet run
-     - not yet run
+   * - conversion gain, I and Q, gain high, transistors in the same bench
+     - 24.87, 24.86 dB
+     - 24.06, 24.06 dB
+     - 24.95, 24.96 dB
      -
-   * - I/Q gain and phase error
-     - not yet run
-     - not yet run
-     - not yet run
+   * - conversion gain, I and Q, gain low, model
+     - 18.91, 18.94 dB
+     - 18.23, 18.26 dB
+     - 18.85, 18.84 dB
      -
-   * - gain at -28 dBm less the gain at -60 dBm
-     - not yet run
-     - not yet run
-     - not yet run
+   * - I/Q gain and phase error, model (model_iq_gain, model_iq_phase)
+     - -0.031 dB, 0.04 deg
+     - -0.028 dB, 0.10 deg
+     - 0.006 dB, -0.18 deg
+     - within ±0.5 dB and ±3 deg
+   * - gain at -28 dBm less the gain at -60 dBm, model
+     - -0.08 dB
+     - -0.66 dB
+     - -0.06 dB
      -
-   * - input 1 dB compression point
-     - not yet run
-     - not yet run
-     - not yet run
+   * - the same, switches and TIAs alone (mixer run)
+     - -0.05 dB
+     - -0.57 dB
+     - -0.05 dB
      -
-   * - input IP3, per tone
-     - not yet run
-     - not yet run
-     - not yet run
+   * - input 1 dB compression point, model
+     - -17.4 dBm
+     - -26.3 dBm
+     - -16.4 dBm
+     -
+   * - input IP3 per tone, model (iip3_stretch)
+     - -7.7 dBm
+     - -16.8 dBm
+     - -6.8 dBm
      - at least -18 dBm (stretch)
-   * - supply to differential IF rejection, worst from 1 to 20 MHz
-     - not yet run
-     - not yet run
-     - not yet run
+   * - supply to differential IF rejection, worst from 1 to 20 MHz, model
+     - 71.7 dB
+     - 71.9 dB
+     - 71.6 dB
      -
-   * - supply to common mode rejection, worst from 1 to 20 MHz
-     - not yet run
-     - not yet run
-     - not yet run
+   * - supply to common mode rejection, worst from 1 to 20 MHz, model
+     - 0.56 dB
+     - 0.46 dB
+     - 0.65 dB
+     -
+   * - CPU time of the bench (block runs, chain and model)
+     - 442 s
+     - 471 s
+     - 492 s
      -
 
-``make plots`` draws the model's gain against the input level beside the transistors' gain at -60 and -28 dBm from the compression runs, into ``doc/gain.png``. That plot needs the model's run folders and is not drawn yet.
+The transistors' own compression row gives -0.31, -0.83 and -0.36 dB at -28 dBm. Read as a pure cubic, those would put the input IP3 near -13.4, -17.6 and -14.0 dBm and the 1 dB point near -23.0, -27.2 and -23.7 dBm. That reading is an estimate from one level, not a measurement, and the model's own figures above are the ones that the rows judge.
+
+``make plots`` draws the model's gain against the input level beside the transistors' gain at -60 and -28 dBm from the compression runs, into ``doc/gain.png``.
 
 Plots
 -----
@@ -732,7 +773,7 @@ Open items
 
 The sign-off of the front end is open on these items:
 
-- The model is not built yet, so the row model_gain and the stretch row iip3_stretch are not measured.
+- The model leaves out lob1:0, part of the compression and the LO's mixing of the supply ripple, as listed under `Limitations`_.
 - The whole sign-off run (``.ci/run``) took 641 CPU minutes and 95 minutes of wall time on 8 cores (psrr 489 minutes in 19 runs, chain 127 minutes in 34 runs), against the 200 CPU minutes that a 2-core CI machine allows. Every looser tolerance, integration method and shorter window that cut the steps moved a figure by more than a tenth of its margin, as recorded in the design notes under "Sign-off CPU time".
 - The crossing misses of switch_off_level and lna_headroom listed under `Conditions outside the corners`_.
 - The kit's own KLayout LVS deck, run outside CI by ``make kit-lvs``, reports a mismatch on the drawn core for the reasons listed in the design notes under "Kit LVS deck". The sign-off's LVS, which gates, matches.

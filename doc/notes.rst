@@ -473,3 +473,26 @@ Kit LVS deck
    - The deck compares MIMs by width and length, so the two 57.63 um plates of a load do not pair with the schematic's 81.5 um device.
    - The deck merges the segments of R_g and of the gate bias resistors to one resistor of the full drawn length with b = 0, against the schematic's segment length with b.
    - The CG dummies are kept, as one 80 um transistor with every terminal on vss.
+
+Real-number model
+-----------------
+
+The figures below are from ``signoff sim signoff/rx.toml model`` on the extracted core, at commits 9281d6c to 884e122.
+
+Transconductance taken with x held
+   G was first the LNA's short-circuit current into x per volt at rf_in with x held at the replica's x. The model then came out 1.9 dB under the chain at tt (23.0 against 24.86 dB), because holding x removes the LNA's gate-drain feedback and rf_in sits at 0.58 of the source EMF instead of about 0.48. G is now the held-x current per volt of EMF over v(rf_in) per volt of EMF with x loaded by the tank and the core's input resistance from the mixer run, and the model is within 0.3 dB of the chain at every corner.
+
+Compression after node x
+   The LNA with x loaded loses only 0.02 dB at -28 dBm (0.03 dB at the slow corner), against the transistors' 0.31 and 0.83 dB, so a model fitted to the LNA alone put IIP3 near -2 dBm. A hand run of the mixer deck at the slow corner with the current of -28 dBm lost 0.56 dB, so most of the compression lies in the switches and TIAs. The mixer run now steps to that current at 150 ns and reads a second window from 200 to 300 ns, and the model's curve is the LNA's times the mixer's. The model loses 0.08, 0.66 and 0.06 dB at tt, slow and fast, still short of the transistors by 0.2 to 0.3 dB, and the mixer run's CPU time rose from about 150 to 300 s.
+
+Short load as the model's fault
+   A 300 ohm ip load, drawn and netlisted alike, was planted first. Its I path expands by 0.12 dB at -28 dBm while Q compresses by 0.02 dB, so the combined gain curve rises before it falls, the odd polynomial misses it by 0.20 dB against the fit's 0.1 dB bound, and the bench stops before any row is judged. The patch is kept and listed as a miss, and the Q switches wired to the wrong LO phases stand as the model's fault (model iq_phase 89.5 deg at tt).
+
+Icarus include path
+   iverilog looks for an include in its working folder before any -I folder, so a stale params.svh in the folder it was started from was compiled in place of the run's own. The model is now compiled with the run's folder as its working folder.
+
+Six digits in a control variable
+   ``$&var`` hands ngspice's tran only six digits, which cut the last window of the compression transient short. The transient runs one period longer.
+
+Held LO pins and v_lo
+   Holding the four LO pins low or at one level while the core's v_lo port stayed on the replica pulled hundreds of microamperes out of v_lo through the gate bias resistors and moved v_gn. In every held deck the core's v_lo port is held with the pins, and the replica's v_lo keeps only its route load.

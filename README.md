@@ -14,7 +14,7 @@ Sumstack is a 2.4 GHz I/Q receiver front end for a BLE and 802.15.4 SoC on IHP S
                          L_s ── vss
 ```
 
-The LNA is an inductively degenerated common-source stage matched to 50 ohm. Its current is steered by a four-phase 25 % LO into one of four common-gate TIAs at a time, each loaded by an rsil R_L of 400 ohm and a 10 pF cap_cmim whose pole lies near 40 MHz. L_g, L_s and L_x are lumped Q-10 inductors outside the core. The gain pin halves R_L (about -6 dB), and lob1:0 step the switch gate bias up by about 35 mV a step.
+The LNA is an inductively degenerated common-source stage matched to 50 ohm. Its current is steered by a four-phase 25 % LO into one of four common-gate TIAs at a time, each loaded by an rsil R_L of 400 ohm and a 10 pF cap_cmim whose pole lies near 40 MHz. L_g, L_s and L_x are lumped Q-10 inductors outside the core. The gain pin halves R_L (5.5 dB less gain at tt), and lob1:0 step the switch gate bias up by about 35 mV a step.
 
 ## Ports of rx_frontend
 
@@ -23,13 +23,13 @@ The LNA is an inductively degenerated common-source stage matched to 50 ohm. Its
 | vdd, vss | supply | 1.08 to 1.32 V rail, shared with the baseband logic |
 | rf_in | input | single-ended 50 ohm RF input, DC-blocked inside |
 | lo_ip, lo_qp, lo_in, lo_qn | input | switch gates at 0, 90, 180 and 270 degrees, biased inside, driven through series capacitors |
-| if_ip, if_in, if_qp, if_qn | output | differential I and Q IF, common mode about vdd - 0.3 V |
+| if_ip, if_in, if_qp, if_qn | output | differential I and Q IF, common mode 0.85 to 0.93 V over the corners |
 | gain | static input | 1 gives the full gain, 0 halves R_L |
 | lob1, lob0 | static input | LO bias step, both low for nominal |
 
 ## Results
 
-Every figure below comes from the sign-off run of commit d29f20b (`.ci/run` in a clean clone with an empty HOME, 2026-12-23, 8 cores). In every run the core (lna, mixer_iq and tia_cg) is the drawn layout, extracted by Magic and reduced by `make extract`, and the inductors, the bias, the replica and the loops are their schematics. The sign-off's own table calls the rows "met on the schematic", although the netlist that each run simulated holds the extracted core. No figure comes from the model, which does not exist yet. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
+Every figure below comes from the sign-off run of commit d29f20b (`.ci/run` in a clean clone with an empty HOME, 2026-12-23, 8 cores). In every run the core (lna, mixer_iq and tia_cg) is the drawn layout, extracted by Magic and reduced by `make extract`, and the inductors, the bias, the replica and the loops are their schematics. The sign-off's own table calls the rows "met on the schematic", although the netlist that each run simulated holds the extracted core. The model's figures are from `signoff sim signoff/rx.toml model` at commit 884e122, at each corner, on the same extracted core. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
 
 | Row | Limit | Typical | Worst (corner) | Status |
 |---|---|---|---|---|
@@ -52,8 +52,8 @@ Every figure below comes from the sign-off run of commit d29f20b (`.ci/run` in a
 | power at 1.2 V, 27 C | ≤ 5.8 mW | 4.10 mW | 4.90 mW (ff) | met |
 | startup, ramps of 10 ns, 1 us and 100 us, and from zero current | ≤ 2 us | 0.73 us | 1.32 us (slow) | met |
 | stability, least phase margin of the bias loops | ≥ 45 deg | 89.7 deg | 86.9 deg (slow) | met |
-| model_gain, model against transistors | ≤ 1 dB | | | not built, open |
-| iip3_stretch, model IIP3 | ≥ -18 dBm | | | not built |
+| model_gain, model against transistors | ≤ 1 dB | 0.19 dB | 0.29 dB (fast) | met |
+| iip3_stretch, model IIP3 | ≥ -18 dBm | -7.7 dBm | -16.8 dBm (slow) | met (stretch) |
 
 The project adds rows of its own for the cases that a review found. They are judged in the same run.
 
@@ -66,10 +66,11 @@ The project adds rows of its own for the cases that a review found. They are jud
 | lna_headroom_slow_high, at ss, -20 C, 1.32 V, lob1:0 = 11 | ≥ 50 mV | 110 mV |
 | lna_headroom_fast_low, at ff, 85 C, 1.08 V | ≥ 50 mV | 58 mV |
 | bias_settled, drift of v_lo and v_cg across the chain's window | ≤ 2 mV | 0.25 mV (fast) |
+| model_iq_gain, model_iq_phase, the model's I/Q errors | ±0.5 dB, ±3 deg | -0.031 dB (tt), -0.18 deg (fast) |
 
-The drawn core is signed off on its own by `signoff/rx_core.toml` in the same run, with the verdict SIGNOFF PASS: KLayout DRC clean, LVS matched, the extraction check passed, core_chain at 24.06 dB (slow), and the planted layout fault (two switches of the quad swapped between I and Q) caught by LVS. It measures 304.6 by 265.5 um (80,879 um²). The front end's run ends in SIGNOFF OPEN, because model_gain is open. The planted circuit fault (the reference's start-up device removed) was caught by the startup row.
+The drawn core is signed off on its own by `signoff/rx_core.toml` in the same run, with the verdict SIGNOFF PASS: KLayout DRC clean, LVS matched, the extraction check passed, core_chain at 24.06 dB (slow), and the planted layout fault (two switches of the quad swapped between I and Q) caught by LVS. It measures 304.6 by 265.5 um (80,879 um²). The planted circuit faults are the reference's start-up device removed, caught by the startup row, and the Q switches wired to the wrong LO phases in the schematic and the drawn core alike, which the model's mixer run carries into the row model_iq_phase (89.5 deg at tt in a run of the patched copy).
 
-The crossings of the ranges that the corners leave out were run once by `make crossings`, outside CI. There the switch off level misses its 0.1 V at ff, 85 C, 1.08 V (0.066 V), at ss, -20 C, 1.08 V with bcs passives (0.075 V) and at tt with lob1:0 = 11 (0.084 V), and the LNA keeps 45 mV of room at ss, -20 C, 1.08 V with bcs passives. Both are open items, and the figures are in doc/notes.rst.
+The crossings of the ranges that the corners leave out were run once by `make crossings`, outside CI. There the switch off level misses its 0.1 V at ff, 85 C, 1.08 V (0.066 V), at ss, -20 C, 1.08 V with bcs passives (0.075 V) and at tt with lob1:0 = 11 (0.084 V), and the LNA keeps 45 mV of room at ss, -20 C, 1.08 V with bcs passives. At tt with lob1:0 = 11 and gain high the off level is 0.077 V. These are open items, with their figures in the design notes under "Crossings".
 
 ## LO input
 
@@ -83,7 +84,7 @@ The IP takes its four LO phases at the switch gates and biases them at v_lo insi
 | width of the Q pulses less that of the I pulses | at most 1.5 ps (3 sigma) |
 | skew of the Q pulses against the I pulses | at most 2 ps (3 sigma) |
 
-Each picosecond of extra Q width moves the I/Q gain by -0.10 dB and the phase by 0.13 degree, and each picosecond of Q delay moves the phase by 0.48 degree (chain runs at tt on the extracted core, design of commit d29f20b, doc/notes.rst). The budget takes about a third of each I/Q row's limit.
+Each picosecond of extra Q width moves the I/Q gain by -0.10 dB and the phase by 0.13 degree, and each picosecond of Q delay moves the phase by 0.48 degree (chain runs at tt on the extracted core, design of commit d29f20b, in the design notes under "LO driver"). The budget takes about a third of each I/Q row's limit.
 
 ## Sign-off
 
@@ -94,7 +95,7 @@ On a fresh machine these two commands do the whole set-up:
 | Command | What it does |
 |---|---|
 | `make chain` | the main job: the nominal chain at tt once, with the drawn core extracted if `make extract` has run (about 3 CPU minutes); exits 0 when chain_tt is met |
-| `make test` | installs NumPy and pytest and runs the tests of the project's own measurement and reduction code (`python3 -m pytest tests -q`) |
+| `make test` | installs NumPy and pytest and runs the tests of the project's own measurement, reduction, derivation and plotting code and of the model in Icarus Verilog (`python3 -m pytest tests -q`) |
 
 Other targets:
 
@@ -104,13 +105,18 @@ Other targets:
 | `make layout` | draws the core into `build/rx_core.gds` |
 | `make extract` | draws and extracts the core, and merges the fingers back into the schematic's devices (`build/rx_core.reduced.spice`) |
 | `make signoff` | every configuration in `signoff/`, as CI runs it |
-| `make crossings` | the crossings of the ranges that the corners leave out, once, outside CI (figures in doc/notes.rst) |
+| `make crossings` | the crossings of the ranges that the corners leave out, once, outside CI (figures in the design notes under "Crossings") |
+| `make plots` | installs matplotlib and draws the datasheet's plots from the sign-off run in `build/signoff/rx` |
 | `make kit-lvs` | the kit's own KLayout LVS deck on the drawn core, once, outside CI |
 | `make picture` | `doc/rx_core.png` from the drawn core |
 
 `.ci/run` installs what it uses, prints the open items, runs `make test`, `make extract` and then the whole sign-off.
 
 The receiver has no logic, because gain and lob1:0 are static pins, so there is no logic bench, reset test or digital flow.
+
+## Model
+
+`model/rx_frontend.sv` is a real-number SystemVerilog model of the front end for chip simulations in Icarus Verilog. It takes the envelope of the RF voltage at rf_in, the supply and the gain pin, and gives the four IF voltages with the conversion gain of each path and gain setting, compression, I/Q imbalance, the IF pole and the supply coupling. Its parameters come from block runs of the extracted core at each corner (`benches/model_*.sp`, derived by `model/derive.py`), and the bench `model` holds it to a chain run at the same corner. The datasheet gives its ports, parameters, figures and what it leaves out.
 
 ## CPU time
 
@@ -126,16 +132,18 @@ The time of each run is the time between its deck and its last output in the sig
 | noise | 3 | 7 to 41 s | 1 min |
 | s11, stability | 6 | 1 to 5 s | under 1 min |
 | core_chain, in `signoff/rx_core.toml` | 3 | 157 to 203 s | 9 min |
+| model, block runs, one chain and Icarus (from `signoff sim` at commit 884e122, not the sign-off run) | 3 | 442 to 492 s | 24 min |
 
-The whole `.ci/run` took 95 minutes of wall time and 641 CPU minutes. That is within CI's two hours on 8 cores, but it is more than three times the 200 CPU minutes that a 2-core machine allows, and it is listed as open. The time step is set by the error control at the LO edges, the model evaluation takes 86 % of the time, and each looser tolerance, integration method and shorter window that cut the steps moved a figure by more than a tenth of its margin (see "Sign-off CPU time" in doc/notes.rst).
+The whole `.ci/run` took 95 minutes of wall time and 641 CPU minutes. That is within CI's two hours on 8 cores, but it is more than three times the 200 CPU minutes that a 2-core machine allows, and it is listed as open. The time step is set by the error control at the LO edges, the model evaluation takes 86 % of the time, and each looser tolerance, integration method and shorter window that cut the steps moved a figure by more than a tenth of its margin (see "Sign-off CPU time" in the design notes).
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file: ind_q10, lna, mixer_iq, tia_cg, rx_core, bias_cgm, ota_n, ota_p, replica, rx_frontend |
-| benches/ | ngspice decks of the benches, the bench's LO driver and held LO states, ifmeasure.py, which turns the decks' waveforms into figures, and the corners of `make crossings` |
+| benches/ | ngspice decks of the benches, the bench's LO driver and held LO states, ifmeasure.py, which turns the decks' waveforms into figures, the corners of `make crossings`, and the model's block decks with model.py, its bench command |
+| model/ | the real-number model and its testbench, derive.py, which writes its parameters from the block runs, and simulate.py and measure.py, which run it in Icarus and measure it |
 | layout/ | rx_core.py, the klayout.db script that draws the core, reduce.py, which merges the extracted fingers, and plot.py for the picture |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
-| tests/ | tests of ifmeasure.py and reduce.py, their small input files in tests/cases, and the planted faults in tests/faults |
-| doc/ | the design review table, the design notes and the picture of the drawn core |
+| tests/ | tests of the measurement, reduction, derivation and plotting code and of the model, their small input files in tests/cases, and the planted faults in tests/faults |
+| doc/ | the datasheet with its plots and plots.py, which draws them, the design review table, the design notes and the picture of the drawn core |

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "doc"))
 
 import plots  # noqa: E402
 from ifmeasure import MeasureError  # noqa: E402
+from test_ifmeasure import cosine, uneven_time  # noqa: E402
 
 
 def write_table(path, columns):
@@ -21,17 +22,6 @@ def write_table(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def uneven_time(start, stop, step, seed=5):
-    generator = np.random.default_rng(seed)
-    steps = step * generator.uniform(0.2, 1.0, int(2 * (stop - start) / step))
-    time = start + np.concatenate(([0.0], np.cumsum(steps)))
-    return np.append(time[time < stop], stop)
-
-
-def cosine(time, amplitude, frequency, degrees=0.0):
-    return amplitude * np.cos(2 * math.pi * frequency * time + math.radians(degrees))
-
-
 def split(prefix, difference, common=0.9):
     return {f"v(if_{prefix}p)": common + difference / 2, f"v(if_{prefix}n)": common - difference / 2}
 
@@ -39,7 +29,7 @@ def split(prefix, difference, common=0.9):
 # gain at the compression bench's two levels
 
 def write_compression(folder, gains_i, gains_q):
-    time = uneven_time(49e-9, 300e-9, 5e-12)
+    time = uneven_time(49e-9, 300e-9, 5e-12, seed=5)
     late = time >= 150e-9
     amplitude = np.where(late, 25.18e-3, 316e-6)
     columns = {"time": time, "v(rf_in)": amplitude * np.sin(2 * math.pi * 2.44e9 * time)}
@@ -183,7 +173,7 @@ def test_rejection_needs_a_whole_window(tmp_path):
 # spectrum of the IF output
 
 def test_spectrum_of_known_tones():
-    time = uneven_time(40e-9, 160e-9, 10e-12)
+    time = uneven_time(40e-9, 160e-9, 10e-12, seed=5)
     wave = (-0.02 + cosine(time, 0.1, 10e6, 30) + cosine(time, 1e-3, 50e6, -80)
             + cosine(time, 2e-4, 120e6, 10) + cosine(time, 1e-4, 200e6))
     frequencies, magnitudes = plots.spectrum(time, wave, 50e-9, 150e-9)
@@ -207,7 +197,7 @@ def test_window_mean_of_a_ramp():
 
 
 def test_if_spectrum_reads_the_differential_i_output(tmp_path):
-    time = uneven_time(0, 150e-9, 10e-12)
+    time = uneven_time(0, 150e-9, 10e-12, seed=5)
     columns = {"time": time, "v(source)": cosine(time, 632e-6, 2.44e9), "v(rf_in)": cosine(time, 316e-6, 2.44e9)}
     columns.update(split("i", cosine(time, 5e-3, 10e6) + cosine(time, 2e-5, 50e6)))
     columns.update(split("q", cosine(time, 0.3, 40e6)))

@@ -761,7 +761,9 @@ The figures below are from ``signoff sim signoff/rx.toml model --corner C --samp
 
 The transistors' own compression row gives -0.31, -0.83 and -0.36 dB at -28 dBm. Read as a pure cubic, those would put the input IP3 near -13.4, -17.6 and -14.0 dBm and the 1 dB point near -23.0, -27.2 and -23.7 dBm. That reading is an estimate from one level, not a measurement, and the model's own figures above are the ones that the rows judge.
 
-``make plots`` draws the model's gain against the input level beside the transistors' gain at -60 and -28 dBm from the compression runs, into ``doc/gain.png``.
+.. figure:: gain.png
+
+   Conversion gain against the available input power. The model's curves are from the ``signoff sim`` runs of the model bench at commit 884e122 named above, and the transistors' points are the compression runs of the sign-off run of commit 6b90bf9 (extracted core, the same circuits). Drawn by ``doc/plots.py --only gain`` from ``build/model_and_compression``, a folder that links those runs' model and compression folders. ``make plots`` draws it from one sign-off run once that run holds both.
 
 Plots
 -----

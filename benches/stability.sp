@@ -1,6 +1,9 @@
 sumstack bias loop gain and phase margin
 .include ../spice/rx_frontend.sp
+.include ../benches/lo_driver.sp
 .include ../benches/lo_held.sp
+
+.param lo_swing=0.46 held=0
 
 vdd vdd 0 {vdd}
 
@@ -45,12 +48,14 @@ xwcgb vcgb 0 cparasitic c=30f
 xwlob vlob 0 cparasitic c=30f
 
 * one lo state held at its running levels in each copy, and the if ports tied,
-* so that each copy's stack sits at its running operating point
-xholda vdd 0 vloa loipa loqpa loina loqna lo_held
+* so that each copy's stack sits at its running operating point; the lo runs
+* in the first copy alone to give the swing
+xholda vdd 0 vloa loipa loqpa loina loqna lo_held swing={lo_swing} held={held}
+xruna vdd 0 loipa loqpa loina loqna lo_running held={held}
 rtieia ifipa ifina 1
 rtieqa ifqpa ifqna 1
 rtiea ifina ifqpa 1
-xholdb vdd 0 vlob loipb loqpb loinb loqnb lo_held
+xholdb vdd 0 vlob loipb loqpb loinb loqnb lo_held swing={lo_swing}
 rtieib ifipb ifinb 1
 rtieqb ifqpb ifqnb 1
 rtieb ifinb ifqpb 1
@@ -70,6 +75,16 @@ cifb3 ifqpb 0 1p
 cifb4 ifqnb 0 1p
 
 .control
+* running gate swing, then the held state
+save v(loipa) v(vdd)
+tran 10p 20n 0 10p
+meas tran lo_pp pp v(loipa) from=10n to=20n
+let swing = lo_pp / v(vdd)[0]
+echo "lo_swing = $&swing"
+alterparam lo_swing = $&swing
+alterparam held = 1
+reset
+
 save v(loada) v(loadopen) v(xrepb) v(xopen)
 ac dec 40 1k 2g
 

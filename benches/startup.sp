@@ -1,17 +1,20 @@
 sumstack bias start-up from a vdd ramp
 .include ../spice/rx_frontend.sp
+.include ../benches/lo_driver.sp
 .include ../benches/lo_held.sp
 
 .param tramp=1u
+.param vstart=0 nb_start=0 lo_swing=0.46 held=1
 
 * supply ramp from zero
-vdd vdd 0 pwl 0 0 {tramp} {vdd}
+vdd vdd 0 pwl 0 {vstart} {tramp} {vdd}
 xdut vdd 0 rf_in lo_ip lo_qp lo_in lo_qn if_ip if_in if_qp if_qn vdd 0 0 rx_frontend
 
 * One lo state held at its running levels, which follow v_lo and vdd up the ramp.
 * The if ports are tied, so each load carries a quarter of the stack current as it
 * does on average while the lo runs, and the lna stays saturated.
-xhold vdd 0 xdut.vlo lo_ip lo_qp lo_in lo_qn lo_held
+xhold vdd 0 xdut.vlo lo_ip lo_qp lo_in lo_qn lo_held swing={lo_swing} held={held}
+xrun vdd 0 lo_ip lo_qp lo_in lo_qn lo_running held={held}
 rtie_i if_ip if_in 1
 rtie_q if_qp if_qn 1
 rtie_iq if_in if_qp 1
@@ -20,7 +23,7 @@ rtie_iq if_in if_qp 1
 * t = 0, where nothing but the start-up circuit can pull it out. The ramp starts
 * there anyway, and the second run holds it there with the supply up.
 .param pb_zero=0
-.ic v(xdut.xbias.nb)=0 v(xdut.xbias.pb)={pb_zero}
+.ic v(xdut.xbias.nb)={nb_start} v(xdut.xbias.pb)={pb_zero}
 
 * source and pad
 vrf rfs 0 0
@@ -42,6 +45,33 @@ end
 if tmax > 20n
   let tmax = 20n
 end
+
+* running gate swing. A first ramp run gives the settled bias, which .ic then
+* holds at the final supply while the lo runs for 20 ns, so that the held levels
+* of the runs below are the running ones. A plain operating point at the full
+* supply fails at the slow corner.
+save v(xdut.xbias.nb) v(xdut.xbias.pb) v(lo_ip)
+tran $&tmax $&tstop 0 $&tmax
+let tend = tstop - 1n
+meas tran nb_running find v(xdut.xbias.nb) at=$&tend
+meas tran pb_running find v(xdut.xbias.pb) at=$&tend
+alterparam vstart = $&vfinal
+alterparam nb_start = $&nb_running
+alterparam pb_zero = $&pb_running
+alterparam held = 0
+reset
+tran 10p 20n 0 10p
+meas tran lo_pp pp v(lo_ip) from=10n to=20n
+let swing = lo_pp / vfinal
+echo "lo_swing = $&swing"
+alterparam lo_swing = $&swing
+alterparam vstart = 0
+alterparam nb_start = 0
+alterparam pb_zero = 0
+alterparam held = 1
+reset
+setplot const
+
 save l.xdut.xls.l1#branch v(vdd) v(xdut.ref) v(xdut.vgn) v(xdut.vcga)
 let worst = 0
 let started = 1

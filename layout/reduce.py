@@ -6,6 +6,7 @@ model, gate, bulk, length and the same pair of source and drain nets are one dev
 they are written once with their widths, junction areas and perimeters summed and
 ng set to their count. A net that only capacitors reach (Magic ties it to ground
 through 1e15 ohm) is removed by the star-mesh transform, which is exact for
+capacitors. A net that any other element reaches, a transistor included, keeps its
 capacitors. Capacitors between the same two nets are then summed into one, and
 those under 1 aF, which the transform leaves between the neighbours of a floating
 net, are dropped. Resistors and every other net are kept as extracted.
@@ -16,12 +17,16 @@ device on the same nets (xtia.xmip, say), so that a bench probes it by the schem
 
 import re
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SUMMED = ("w", "ad", "as", "pd", "ps")
 SMALLEST = 1e-18
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+Reduced = namedtuple("Reduced", "text fingers devices extracted kept floating")
 
 
 class ReduceError(Exception):
@@ -106,7 +111,9 @@ def reduce(text, names=None):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
-        if words[0][0] in "cC" and len(words) == 4:
+        if words[0][0] in "cC":
+            if len(words) != 4:
+                raise ReduceError(f"can't read the capacitor {line!r}")
             pair = tuple(sorted(words[1:3]))
             name, value = capacitors.get(pair, (words[0], 0.0))
             capacitors[pair] = (name, value + number(words[3]))
@@ -143,24 +150,39 @@ def reduce(text, names=None):
         fields += [f"{name}={value}" for name, value in device["rest"].items()]
         merged.append(" ".join(fields))
 
-    kept, capacitors = eliminate_floating(kept, capacitors, lines[heads[0]].split()[2:])
+    extracted = sum(value for _, value in capacitors.values())
+    reached = {net for line in merged + kept if not float_resistor(line) for net in terminals(line)}
+    kept, capacitors, floating = eliminate_floating(kept, capacitors, reached, lines[heads[0]].split()[2:])
     summed = [f"{name} {pair[0]} {pair[1]} {value:.6g}" for pair, (name, value) in capacitors.items()]
     header = lines[:heads[0] + 1]
-    return "\n".join(header + merged + kept + summed + [lines[ends[0]]]) + "\n", sum(d["fingers"] for d in devices.values()), len(merged)
+    return Reduced("\n".join(header + merged + kept + summed + [lines[ends[0]]]) + "\n",
+                   sum(d["fingers"] for d in devices.values()), len(merged),
+                   extracted, sum(value for _, value in capacitors.values()), sorted(floating))
 
 
-def eliminate_floating(kept, capacitors, ports):
+def float_resistor(line):
+    words = line.split()
+    return words[0].lower().startswith("rfloat") and len(words) == 4 and words[2] == "0" and number(words[3]) >= 1e15
+
+
+def terminals(line):
+    """The nets of one element line of the extracted netlist."""
+    words = line.split()
+    letter = words[0][0].lower()
+    if letter == "x":
+        # a subcircuit call: every bare word after the name but the last, which is the subcircuit
+        bare = [word for word in words[1:] if "=" not in word]
+        if len(bare) < 2:
+            raise ReduceError(f"can't read the call {line!r}")
+        return bare[:-1]
+    count = {"m": 4, "q": 3, "j": 3, "e": 4, "g": 4}.get(letter, 2 if letter in "rcldvifhb" else 0)
+    if not count or len(words) <= count:
+        raise ReduceError(f"can't read the element {line!r}")
+    return words[1:count + 1]
+
+
+def eliminate_floating(kept, capacitors, reached, ports):
     """Remove each net that only capacitors reach, keeping the capacitance between the rest."""
-    reached = {}
-    for line in kept:
-        words = line.split()
-        if words[0].lower().startswith("rfloat"):
-            continue
-        # every other element's nets, up to its model or first parameter
-        for word in words[1:]:
-            if "=" in word or not re.fullmatch(r"[A-Za-z0-9_./#]+", word) or word in ("rsil", "cap_cmim") + MOS_MODELS:
-                break
-            reached.setdefault(word, set()).add(words[0])
     floating = set()
     for pair in capacitors:
         floating.update(net for net in pair if net not in reached and net not in ports and net != "0")
@@ -184,9 +206,8 @@ def eliminate_floating(kept, capacitors, ports):
         for b, value in others.items():
             if a < b and value >= SMALLEST:
                 result[(a, b)] = (f"C{len(result)}", value)
-    rest = [line for line in kept
-            if not (line.split()[0].lower().startswith("rfloat") and line.split()[1] in floating)]
-    return rest, result
+    rest = [line for line in kept if not (float_resistor(line) and line.split()[1] in floating)]
+    return rest, result, floating
 
 
 def main(argv):
@@ -200,12 +221,14 @@ def main(argv):
     try:
         extracted = source.read_text()
         top = next(line.split()[1] for line in logical_lines(extracted) if line.lower().startswith(".subckt"))
-        text, fingers, devices = reduce(extracted, schematic_devices(argv[2], top))
+        result = reduce(extracted, schematic_devices(argv[2], top))
     except (ReduceError, StopIteration) as error:
         print(f"reduce: {source}: {error or 'no subcircuit'}", file=sys.stderr)
         return 1
-    Path(argv[3]).write_text(f"* {source.name} with parallel parts merged by layout/reduce.py\n" + text)
-    print(f"reduce: {fingers} fingers into {devices} devices")
+    Path(argv[3]).write_text(f"* {source.name} with parallel parts merged by layout/reduce.py\n" + result.text)
+    print(f"reduce: {result.fingers} fingers into {result.devices} devices, "
+          f"{result.kept * 1e15:.1f} of {result.extracted * 1e15:.1f} fF kept")
+    print(f"reduce: {len(result.floating)} floating nets removed: {' '.join(result.floating) or 'none'}")
     return 0
 
 

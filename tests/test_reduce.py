@@ -43,12 +43,12 @@ def capacitors(text):
     for line in text.splitlines():
         words = line.split()
         if words and words[0].startswith("C"):
-            found[tuple(sorted(words[1:3]))] = float(words[3])
+            found[tuple(sorted(words[1:3]))] = reduce.number(words[3])
     return found
 
 
 def test_parallel_fingers_merge_with_their_junctions_on_the_right_terminal():
-    text, fingers, merged = reduce.reduce(NETLIST)
+    text, fingers, merged = reduce.reduce(NETLIST)[:3]
     assert (fingers, merged) == (5, 3)
     nets, parameters = devices(text)["X0"]
     assert nets == ["a", "g", "b", "vss"]
@@ -76,6 +76,84 @@ def test_floating_net_and_parallel_capacitors():
     assert found[("b", "vss")] == pytest.approx(0.5e-15)
     assert "float" not in text
     assert "X5 a b vss rsil l=10u w=0.5u" in text
+
+
+STACK = """* test extraction
+.subckt stack d g1 g2 vss
+X0 d g1 mid vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=10u l=0.13u pre_layout=0
+X1 mid g2 vss vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=10u l=0.13u pre_layout=0
+X2 d tap vss rsil l=10u w=0.5u
+C0 mid vss 3f
+C1 d mid 1f
+C2 g1 mid 0.5f
+C3 d vss 2f
+C4 tap vss 0.3f
+C5 d g1 0.2f
+.ends stack
+"""
+
+
+def net_totals(pairs):
+    totals = {}
+    for (a, b), value in pairs.items():
+        totals[a] = totals.get(a, 0.0) + value
+        totals[b] = totals.get(b, 0.0) + value
+    return totals
+
+
+def test_net_that_only_transistors_reach_keeps_its_capacitors():
+    result = reduce.reduce(STACK)
+    found = capacitors(result.text)
+    assert found[("mid", "vss")] == pytest.approx(3e-15)
+    assert found[("d", "mid")] == pytest.approx(1e-15)
+    assert found[("g1", "mid")] == pytest.approx(0.5e-15)
+    assert found[("d", "vss")] == pytest.approx(2e-15)
+    assert ("d", "g1") in found and ("tap", "vss") in found
+    assert result.floating == []
+
+
+def test_every_net_keeps_its_total_capacitance():
+    before = net_totals(capacitors(STACK))
+    after = net_totals(capacitors(reduce.reduce(STACK).text))
+    assert set(after) == set(before)
+    for net, total in before.items():
+        assert after[net] == pytest.approx(total), net
+
+
+def test_charge_sharing_through_a_floating_net_is_exact():
+    # f is reached only by capacitors: 2f to a, 1f to b and 1f to vss, 4f in all
+    text = STACK.replace("C5 d g1 0.2f", "C5 d f 2f\nC6 g1 f 1f\nC7 f vss 1f\nRfloat0 f 0 1e15")
+    result = reduce.reduce(text)
+    found = capacitors(result.text)
+    assert result.floating == ["f"]
+    assert found[("d", "g1")] == pytest.approx(2 * 1 / 4 * 1e-15)
+    assert found[("d", "vss")] == pytest.approx((2 + 2 * 1 / 4) * 1e-15)
+    assert found[("g1", "vss")] == pytest.approx(1 * 1 / 4 * 1e-15)
+    assert not any("f" in pair for pair in found)
+    assert "Rfloat0" not in result.text
+
+
+def test_kept_and_extracted_capacitance():
+    result = reduce.reduce(NETLIST)
+    assert result.extracted == pytest.approx(8e-15)
+    # 3 fF between a and b, and 0.25 + 0.5 + 0.5 fF through the floating net
+    assert result.kept == pytest.approx(4.25e-15)
+    assert result.floating == ["float"]
+
+
+def test_float_resistor_on_a_reached_net_stays():
+    text = STACK.replace("C4 tap vss 0.3f", "C4 tap vss 0.3f\nRfloat0 tap 0 1e15")
+    assert "Rfloat0 tap 0 1e15" in reduce.reduce(text).text
+
+
+def test_unknown_element_fails():
+    with pytest.raises(reduce.ReduceError):
+        reduce.reduce(STACK.replace("C5 d g1 0.2f", "K1 l1 l2 0.5"))
+
+
+def test_capacitor_with_a_parameter_fails():
+    with pytest.raises(reduce.ReduceError):
+        reduce.reduce(STACK.replace("C5 d g1 0.2f", "C5 d g1 0.2f m=2"))
 
 
 def test_order_of_the_fingers_does_not_matter():
@@ -120,3 +198,14 @@ def test_missing_input_fails(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode == 1
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_command_reports_what_it_kept(tmp_path):
+    (tmp_path / "stack.spice").write_text(STACK.replace("C5 d g1 0.2f", "C5 d f 2f\nC6 f vss 2f\nRfloat0 f 0 1e15"))
+    (tmp_path / "stack.sp").write_text(".subckt stack d g1 g2 vss\nxm d g1 mid vss sg13_lv_nmos w=10u l=0.13u\n.ends\n")
+    done = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "stack.spice"), str(tmp_path / "stack.sp"),
+                           str(tmp_path / "out.spice")],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines() == ["reduce: 2 fingers into 2 devices, 7.8 of 10.8 fF kept",
+                                        "reduce: 1 floating nets removed: f"]

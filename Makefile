@@ -7,7 +7,7 @@ CORES ?= $(shell nproc)
 # every parameter of every chain row at its nominal value, so the nominal chain runs once
 NOMINAL = --at ripple_vpp=0 --at gain=1 --at lob1=0 --at lob0=0 --at vdd=1.2 --at temp=27
 
-.PHONY: all chain sim test signoff crossings clean
+.PHONY: all chain sim test signoff crossings fingers clean
 
 # crossing:vdd:temp, each run once with every parameter pinned, failures recorded too
 CROSSINGS = ss_cold_high:1.32:-20 ff_hot_low:1.08:85 tt_low:1.08:27 tt_high:1.32:27 ss_bcs:1.08:-20 ff_wcs:1.32:85
@@ -44,6 +44,10 @@ crossings:
 	  --at ripple_vpp=0 --at gain=0 --at lob1=1 --at lob0=1 --at vdd=1.2 --at temp=27 \
 	  --out build/crossings/tt_lob11_gain_low || status=1; \
 	exit $$status
+
+# the kit's gate capacitance of the LNA device, fingers merged and one by one, once
+fingers:
+	signoff sim benches/fingers.toml fingers --corner tt --samples 0 -j 1 --out build/fingers
 
 clean:
 	rm -rf build

@@ -12,12 +12,12 @@ BOLTZMANN = 1.380649e-23
 T0 = 290.0
 SOURCE_OHMS = 50.0
 
-# tones and windows of each deck
-CHAIN = {"file": "chain.dat", "window": (50e-9, 150e-9), "rf": 2.44e9, "if": 10e6, "spurs": (40e6, 50e6, 60e6)}
-COMPRESSION = {"file": "compression.dat", "windows": ((50e-9, 150e-9), (200e-9, 300e-9)), "rf": 2.44e9, "if": 10e6}
-# the psrr window opens at the first point that the deck saves
-PSRR = {"file": "psrr.dat", "window": 1e-6, "tones": (1e6, 2e6, 3e6, 5e6, 7e6, 10e6, 14e6, 20e6), "vlo_drift": 0.3e-3}
-NOISE = {"states": ("ip", "qp", "in", "qn"), "rf": 2.44e9, "if": 10e6}
+# tables and run files of each deck; the frequencies and windows come from the run file
+CHAIN = {"file": "chain.dat", "run": "chain_run.txt", "values": ("frf", "flo", "ripple_period", "window_start", "window_stop")}
+COMPRESSION = {"file": "compression.dat", "run": "compression_run.txt",
+               "values": ("frf", "flo", "small_start", "small_stop", "large_start", "large_stop")}
+PSRR = {"file": "psrr.dat", "run": "psrr_run.txt", "values": ("flo", "window_start", "window_stop"), "vlo_drift": 0.3e-3}
+NOISE = {"run": "noise_run.txt", "values": ("frf", "flo"), "states": ("ip", "qp", "in", "qn")}
 
 
 class MeasureError(Exception):
@@ -64,6 +64,62 @@ def column(table, name, path=""):
     return table[name]
 
 
+def read_run(path, names, numbered=None):
+    """Values that a deck printed for its measure, one line "name = value" each, by name.
+
+    With numbered, the values named numbered1, numbered2 and on are also given as one tuple under that name.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    values = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if not line.strip():
+            continue
+        words = line.split()
+        try:
+            if len(words) != 3 or words[1] != "=":
+                raise ValueError
+            value = float(words[2])
+        except ValueError:
+            raise MeasureError(f"{path}, line {number}: '{line.strip()}' is not a line 'name = value'") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}: {words[0]} is not finite")
+        if words[0] in values:
+            raise MeasureError(f"{path} gives {words[0]} twice")
+        values[words[0]] = value
+    if missing := [name for name in names if name not in values]:
+        raise MeasureError(f"{path} gives no {' '.join(missing)}")
+    if numbered:
+        found = sorted(int(name[len(numbered):]) for name in values if name[len(numbered):].isdigit() and name.startswith(numbered))
+        if not found or found != list(range(1, len(found) + 1)):
+            raise MeasureError(f"{path} must give {numbered}1 to {numbered}N, one each")
+        values[numbered] = tuple(values[f"{numbered}{index}"] for index in found)
+    return values
+
+
+def window(run, name, path=""):
+    start, stop = run[f"{name}_start"], run[f"{name}_stop"]
+    if not 0 <= start < stop:
+        raise MeasureError(f"{path}: the window {name} runs from {start:.4g} to {stop:.4g} s")
+    return start, stop
+
+
+def intermediate(run, path=""):
+    """The IF of a run, |frf - flo|."""
+    if not (run["frf"] > 0 and run["flo"] > 0 and run["frf"] != run["flo"]):
+        raise MeasureError(f"{path}: frf {run['frf']:.6g} Hz and flo {run['flo']:.6g} Hz give no IF")
+    return abs(run["frf"] - run["flo"])
+
+
+def whole_periods(frequency, start, stop, name="a tone"):
+    if not frequency > 0:
+        raise MeasureError(f"{name} at {frequency:.6g} Hz has no period")
+    periods = frequency * (stop - start)
+    if abs(periods - round(periods)) > 1e-6 * max(1.0, periods):
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s holds {periods:.6g} periods of {name} at {frequency:.6g} Hz")
+
+
 def tone(time, values, frequency, start, stop):
     """Complex peak amplitude of one tone over [start, stop], exact for a piecewise-linear waveform.
 
@@ -71,9 +127,7 @@ def tone(time, values, frequency, start, stop):
     """
     if time[0] > start + 1e-15 or time[-1] < stop - 1e-15:
         raise MeasureError(f"the data ({time[0]:.4g} to {time[-1]:.4g} s) does not cover the window {start:.4g} to {stop:.4g} s")
-    periods = frequency * (stop - start)
-    if abs(periods - round(periods)) > 1e-6 * max(1.0, periods):
-        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s holds {periods:.6g} periods of {frequency:.6g} Hz")
+    whole_periods(frequency, start, stop)
     if np.any(np.diff(time) < 0):
         raise MeasureError("time is not monotonic")
     inside = (time > start) & (time < stop)
@@ -91,6 +145,20 @@ def tone(time, values, frequency, start, stop):
     return 2 * total / (stop - start)
 
 
+def source_tone(time, values, frequency, start, stop, name):
+    """The tone of a source that must be a sine at frequency over the window, which shows that the run's frequency is right."""
+    found = tone(time, values, frequency, start, stop)
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    h = np.diff(t)
+    mean = np.sum(h * (v[:-1] + v[1:]) / 2) / (stop - start)
+    square = np.sum(h * (v[:-1] ** 2 + v[:-1] * v[1:] + v[1:] ** 2) / 3) / (stop - start)
+    if not abs(found) ** 2 / 2 > 0.9 * (square - mean**2):
+        raise MeasureError(f"{name} is not a tone at {frequency:.6g} Hz from {start:.4g} to {stop:.4g} s")
+    return found
+
+
 def decibels(ratio):
     if not ratio > 0:
         raise MeasureError("a zero amplitude has no decibel value")
@@ -102,40 +170,81 @@ def worst_signed(values):
     return max(values, key=abs)
 
 
-def chain(folder):
+def paths(table, path):
+    return {"i": column(table, "v(if_ip)", path) - column(table, "v(if_in)", path),
+            "q": column(table, "v(if_qp)", path) - column(table, "v(if_qn)", path)}
+
+
+def chain_run(folder):
+    """The chain's table, time, window, RF, IF and spur frequencies, from its own run file."""
+    run_path = folder / CHAIN["run"]
+    run = read_run(run_path, CHAIN["values"])
+    start, stop = window(run, "window", run_path)
+    fif = intermediate(run, run_path)
+    whole_periods(run["flo"], start, stop, "the LO")
+    if not run["ripple_period"] > 0:
+        raise MeasureError(f"{run_path}: the ripple period {run['ripple_period']:.4g} s is not positive")
+    # the supply ripple and its products with the IF
+    ripple = 1 / run["ripple_period"]
+    spurs = (abs(ripple - fif), ripple, ripple + fif)
+    if min(spurs) == 0:
+        raise MeasureError(f"{run_path}: a ripple of {ripple:.6g} Hz puts a spur at DC")
     path = folder / CHAIN["file"]
     table = read_table(path)
-    time = column(table, "time", path)
-    start, stop = CHAIN["window"]
-    rf = tone(time, column(table, "v(rf_in)", path), CHAIN["rf"], start, stop)
+    return {"table": table, "path": path, "time": column(table, "time", path), "window": (start, stop),
+            "rf": run["frf"], "if": fif, "spurs": spurs}
+
+
+def chain(folder):
+    run = chain_run(folder)
+    table, path, time, (start, stop) = run["table"], run["path"], run["time"], run["window"]
+    rf = tone(time, column(table, "v(rf_in)", path), run["rf"], start, stop)
     # a matched input sees half the source EMF
-    matched = tone(time, column(table, "v(source)", path), CHAIN["rf"], start, stop) / 2
-    paths = {"i": column(table, "v(if_ip)", path) - column(table, "v(if_in)", path),
-             "q": column(table, "v(if_qp)", path) - column(table, "v(if_qn)", path)}
-    wanted = {name: tone(time, wave, CHAIN["if"], start, stop) for name, wave in paths.items()}
+    matched = source_tone(time, column(table, "v(source)", path), run["rf"], start, stop, "v(source)") / 2
+    waves = paths(table, path)
+    wanted = {name: tone(time, wave, run["if"], start, stop) for name, wave in waves.items()}
     gains = {name: decibels(abs(value) / abs(rf)) for name, value in wanted.items()}
     gains_emf = {name: decibels(abs(value) / abs(matched)) for name, value in wanted.items()}
     # positive when I and Q lie more than 90 degrees apart, whichever of them leads
     separation = abs((math.degrees(np.angle(wanted["q"]) - np.angle(wanted["i"])) + 180) % 360 - 180)
     spurs = [decibels(abs(tone(time, wave, frequency, start, stop)) / abs(wanted[name]))
-             for name, wave in paths.items() for frequency in CHAIN["spurs"]]
+             for name, wave in waves.items() for frequency in run["spurs"]]
     return {"cg_i_db": gains["i"], "cg_q_db": gains["q"], "cg_min_db": min(gains.values()),
             "cg_i_emf_db": gains_emf["i"], "cg_q_emf_db": gains_emf["q"],
             "iq_gain_db": gains["i"] - gains["q"], "iq_phase_deg": separation - 90, "spur_dbc": max(spurs)}
 
 
-def compression(folder):
+def compression_gains(folder):
+    """Gain of I and of Q in the small and the large window, in dB, against half the source EMF and against rf_in."""
+    run_path = folder / COMPRESSION["run"]
+    run = read_run(run_path, COMPRESSION["values"])
+    fif = intermediate(run, run_path)
+    windows = [window(run, name, run_path) for name in ("small", "large")]
+    for start, stop in windows:
+        whole_periods(run["flo"], start, stop, "the LO")
     path = folder / COMPRESSION["file"]
     table = read_table(path)
     time = column(table, "time", path)
+    source = column(table, "v(source)", path)
     rf_in = column(table, "v(rf_in)", path)
-    changes = []
-    for wave in (column(table, "v(if_ip)", path) - column(table, "v(if_in)", path),
-                 column(table, "v(if_qp)", path) - column(table, "v(if_qn)", path)):
-        small, large = (decibels(abs(tone(time, wave, COMPRESSION["if"], start, stop)) / abs(tone(time, rf_in, COMPRESSION["rf"], start, stop)))
-                        for start, stop in COMPRESSION["windows"])
-        changes.append(large - small)
-    return {"gain_change_db": worst_signed(changes)}
+    # a matched input sees half the source EMF
+    inputs = {"source": [abs(source_tone(time, source, run["frf"], start, stop, "v(source)")) / 2 for start, stop in windows],
+              "rf_in": [abs(tone(time, rf_in, run["frf"], start, stop)) for start, stop in windows]}
+    gains = {reference: {} for reference in inputs}
+    for name, wave in paths(table, path).items():
+        output = [abs(tone(time, wave, fif, start, stop)) for start, stop in windows]
+        for reference, levels in inputs.items():
+            gains[reference][name] = [decibels(out / level) for out, level in zip(output, levels)]
+    return gains
+
+
+def compression(folder):
+    gains = compression_gains(folder)
+    changes = {reference: {name: large - small for name, (small, large) in sides.items()} for reference, sides in gains.items()}
+    # the specification gives the input as a level, so the source's EMF is the reference
+    return {"gain_change_db": worst_signed(changes["source"].values()),
+            "gain_change_i_db": changes["source"]["i"], "gain_change_q_db": changes["source"]["q"],
+            "gain_change_rf_in_db": worst_signed(changes["rf_in"].values())}
 
 
 def drift(time, values, frequencies, start, stop):
@@ -174,22 +283,32 @@ def drift(time, values, frequencies, start, stop):
     return float(np.linalg.solve(gram, np.array(projections))[1])
 
 
-def psrr(folder):
+def psrr_rejections(folder):
+    """The psrr table, its window and tones, and the rejection of each path at each tone in dB, by (path, tone)."""
+    run_path = folder / PSRR["run"]
+    run = read_run(run_path, PSRR["values"], numbered="tone")
+    start, stop = window(run, "window", run_path)
+    whole_periods(run["flo"], start, stop, "the LO")
     path = folder / PSRR["file"]
     table = read_table(path)
     time = column(table, "time", path)
-    start = float(time[0])
-    stop = start + PSRR["window"]
-    tones = PSRR["tones"]
+    tones = run["tone"]
+    if len(set(tones)) != len(tones):
+        raise MeasureError(f"{run_path} gives a tone twice")
     ripples = {}
     for frequency in tones:
         ripples[frequency] = abs(tone(time, column(table, "v(vdd)", path), frequency, start, stop))
         if ripples[frequency] < 1e-4:
-            raise MeasureError(f"no supply ripple at {frequency:.4g} Hz")
-    paths = {"i": column(table, "v(if_ip)", path) - column(table, "v(if_in)", path),
-             "q": column(table, "v(if_qp)", path) - column(table, "v(if_qn)", path)}
+            raise MeasureError(f"{path}: no supply ripple at {frequency:.4g} Hz")
     rejections = {(name, frequency): decibels(ripples[frequency] / abs(tone(time, wave, frequency, start, stop)))
-                  for name, wave in paths.items() for frequency in tones}
+                  for name, wave in paths(table, path).items() for frequency in tones}
+    return {"table": table, "path": path, "time": time, "window": (start, stop), "tones": tones, "rejections": rejections}
+
+
+def psrr(folder):
+    run = psrr_rejections(folder)
+    table, path, time, (start, stop), tones = run["table"], run["path"], run["time"], run["window"], run["tones"]
+    rejections = run["rejections"]
     worst = min(rejections, key=rejections.get)
 
     # settling
@@ -247,21 +366,29 @@ def instance_path(device):
     return device.split(".", 1)[1] + "." if "." in device else device + "."
 
 
-def noise(folder):
+def noise_parts(folder):
+    """The RF and the IF part of the noise factor in each held state, by state.
+
+    The RF part holds every device before node x at frf, the source included, and the IF part the
+    devices after x at the IF, each against the source's noise at 290 K.
+    """
+    run_path = folder / NOISE["run"]
+    run = read_run(run_path, NOISE["values"])
+    frf, fif = run["frf"], intermediate(run, run_path)
     source, kelvin, if_part = read_parts(folder / "noise_parts.txt")
 
     def after_x(device):
         return instance_path(device).startswith(tuple(if_part))
 
-    factors = []
+    parts = {}
     for state in NOISE["states"]:
-        at_rf = device_noise(folder / f"noise_{state}_rf.dat", NOISE["rf"])
+        at_rf = device_noise(folder / f"noise_{state}_rf.dat", frf)
         if source not in at_rf:
             raise MeasureError(f"noise_{state}_rf.dat has no noise of the source {source}")
         # the source made its noise at the simulated temperature, the noise figure wants it at 290 K
         added = sum(power for device, power in at_rf.items() if not after_x(device)) - at_rf[source]
         rf_factor = 1 + added / (at_rf[source] * T0 / kelvin)
-        at_if = device_noise(folder / f"noise_{state}_if_{state[0]}.dat", NOISE["if"])
+        at_if = device_noise(folder / f"noise_{state}_if_{state[0]}.dat", fif)
         # a renamed instance must not drop out of the IF part unseen
         if absent := [prefix for prefix in if_part if not any(instance_path(device).startswith(prefix) for device in at_if)]:
             raise MeasureError(f"noise_{state}_if_{state[0]}.dat has no noisy device under {' '.join(absent)}")
@@ -270,12 +397,17 @@ def noise(folder):
         load = read_table(folder / f"noise_{state}_load.dat")
         node = f"if_{state}"
         # RF current in the on TIA per volt of source EMF, from its voltage across the on side's load
-        rf_current = _phasor(drive, node, NOISE["rf"]) / _phasor(drive, "source", NOISE["rf"]) / _phasor(load, node, NOISE["rf"])
+        rf_current = _phasor(drive, node, frf) / _phasor(drive, "source", frf) / _phasor(load, node, frf)
         # a 25 % LO turns an RF current into sqrt(2)/pi of it as differential IF current
-        conversion = math.sqrt(2) / math.pi * abs(rf_current) * abs(_phasor(load, node, NOISE["if"]))
+        conversion = math.sqrt(2) / math.pi * abs(rf_current) * abs(_phasor(load, node, fif))
         source_at_if = 2 * conversion**2 * 4 * BOLTZMANN * T0 * SOURCE_OHMS
-        factors.append(rf_factor + if_noise / source_at_if)
-    return {"nf_dsb_db": 10 * math.log10(max(factors))}
+        parts[state] = {"rf": rf_factor, "if": if_noise / source_at_if}
+    return parts
+
+
+def noise(folder):
+    parts = noise_parts(folder)
+    return {"nf_dsb_db": 10 * math.log10(max(part["rf"] + part["if"] for part in parts.values()))}
 
 
 def _phasor(table, node, frequency):

@@ -5,6 +5,10 @@ Sumstack noise figure estimate with the LO held in each of its four states
 .param lo_swing=0.52
 .csparam lo_vpp={lo_swing*vdd}
 
+* the run's RF and LO, whose difference is the IF of the noise runs
+.param frf=2.44e9 flo=2.43e9
+.csparam frf={frf} flo={flo} fif={abs(frf-flo)}
+
 vdd vdd 0 {vdd}
 
 xdut vdd 0 rf_in lo_ip lo_qp lo_in lo_qn if_ip if_in if_qp if_qn vdd 0 0 rx_frontend
@@ -71,6 +75,7 @@ foreach port ip qp in qn
   alter rhold_$port = 1m
 end
 
+* the ac and noise lines take the frequencies to six digits, and the measure finds them to 1e-6
 foreach state ip qp in qn
   foreach port ip qp in qn
     alter vhold_$port dc = $off_value
@@ -78,22 +83,26 @@ foreach state ip qp in qn
   alter vhold_$state dc = $on_value
   op
 
-  ac lin 3 10e6 2.44e9
+  ac lin 3 $&fif $&frf
   wrdata noise_{$state}_drive.dat v(source) v(if_{$state})
   alter vrf acmag = 0
   alter itest_$state acmag = 1
-  ac lin 3 10e6 2.44e9
+  ac lin 3 $&fif $&frf
   wrdata noise_{$state}_load.dat v(if_{$state})
   alter itest_$state acmag = 0
   alter vrf acmag = 1
 
-  noise v(xdut.xcore.s_{$state}) vrf lin 1 2.44e9 2.44e9 1
+  noise v(xdut.xcore.s_{$state}) vrf lin 1 $&frf $&frf 1
   wrdata noise_{$state}_rf.dat all
-  noise v(if_ip,if_in) vrf lin 1 10e6 10e6 1
+  noise v(if_ip,if_in) vrf lin 1 $&fif $&fif 1
   wrdata noise_{$state}_if_i.dat all
-  noise v(if_qp,if_qn) vrf lin 1 10e6 10e6 1
+  noise v(if_qp,if_qn) vrf lin 1 $&fif $&fif 1
   wrdata noise_{$state}_if_q.dat all
 end
+
+* written last, because numdgt also sets the digits of wrdata
+set numdgt=12
+print frf flo > noise_run.txt
 
 echo The noise figure is an estimate from .noise with the LO held in each state.
 echo Its IF part leaves out the LNA, R_g and bias noise near 10 MHz, which the switching moves to the LO frequency.

@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from ifmeasure import CHAIN, COMPRESSION, PSRR, MeasureError, column, decibels, read_table, tone  # noqa: E402
+from ifmeasure import MeasureError, chain_run, column, compression_gains, paths, psrr_rejections, read_table, tone  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:green"}
@@ -40,25 +40,12 @@ def run_folder(run, bench, name):
     return folder
 
 
-def differential(table, side, path):
-    return column(table, f"v(if_{side}p)", path) - column(table, f"v(if_{side}n)", path)
-
-
 # transistor gain at the compression bench's two levels
 
 def gain_points(folder):
-    """Gain on I and on Q in each window of compression.dat, in dB, in the order of COMPRESSION_LEVELS_DBM."""
-    path = Path(folder) / COMPRESSION["file"]
-    table = read_table(path)
-    time = column(table, "time", path)
-    rf_in = column(table, "v(rf_in)", path)
-    points = {}
-    for side in ("i", "q"):
-        wave = differential(table, side, path)
-        points[side] = [decibels(abs(tone(time, wave, COMPRESSION["if"], start, stop))
-                                 / abs(tone(time, rf_in, COMPRESSION["rf"], start, stop)))
-                        for start, stop in COMPRESSION["windows"]]
-    return points
+    """Gain on I and on Q against rf_in in each window of compression.dat, in dB, in the order of COMPRESSION_LEVELS_DBM."""
+    # the model takes the voltage at rf_in, so its curve is drawn against the same reference
+    return compression_gains(Path(folder))["rf_in"]
 
 
 def model_curve(path):
@@ -86,22 +73,9 @@ def model_curve(path):
 
 def rejection_per_tone(folder):
     """Tones of psrr.dat and the rejection on I and on Q at each, in dB, as benches/ifmeasure.py psrr defines it."""
-    path = Path(folder) / PSRR["file"]
-    table = read_table(path)
-    time = column(table, "time", path)
-    start = float(time[0])
-    stop = start + PSRR["window"]
-    supply = column(table, "v(vdd)", path)
-    waves = {side: differential(table, side, path) for side in ("i", "q")}
-    tones = np.array(PSRR["tones"])
-    rejection = {"i": [], "q": []}
-    for frequency in tones:
-        ripple = abs(tone(time, supply, frequency, start, stop))
-        if ripple < 1e-4:
-            raise MeasureError(f"{path}: no supply ripple at {frequency:.4g} Hz")
-        for side, wave in waves.items():
-            rejection[side].append(decibels(ripple / abs(tone(time, wave, frequency, start, stop))))
-    return tones, np.array(rejection["i"]), np.array(rejection["q"])
+    run = psrr_rejections(Path(folder))
+    tones, rejections = run["tones"], run["rejections"]
+    return (np.array(tones), *(np.array([rejections[side, frequency] for frequency in tones]) for side in ("i", "q")))
 
 
 # spectrum of the IF output
@@ -126,11 +100,8 @@ def spectrum(time, values, start, stop, step=SPECTRUM_STEP, top=SPECTRUM_TOP):
 
 
 def if_spectrum(folder):
-    path = Path(folder) / CHAIN["file"]
-    table = read_table(path)
-    time = column(table, "time", path)
-    start, stop = CHAIN["window"]
-    return spectrum(time, differential(table, "i", path), start, stop)
+    run = chain_run(Path(folder))
+    return spectrum(run["time"], paths(run["table"], run["path"])["i"], *run["window"])
 
 
 # input reflection

@@ -23,6 +23,11 @@ def write_table(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
+def write_run(path, values):
+    # as ngspice prints a vector with numdgt=12
+    path.write_text("".join(f"{name} = {value:.12e}\n" for name, value in values.items()))
+
+
 def uneven_time(start, stop, step=10e-12, seed=3):
     # a transient's own time points: uneven, at most one step apart
     generator = np.random.default_rng(seed)
@@ -66,22 +71,27 @@ def test_tone_refuses_a_window_of_broken_periods():
 
 # chain
 
-def chain_case(folder, gain_i_db, gain_q_db, q_from_i_degrees, spur_i=None, spur_q=None, input_loss_db=0.75):
-    time = uneven_time(49e-9, 150e-9)
+CHAIN_RUN = {"frf": 2.44e9, "flo": 2.43e9, "ripple_period": 20e-9, "window_start": 50e-9, "window_stop": 150e-9}
+
+
+def chain_case(folder, gain_i_db, gain_q_db, q_from_i_degrees, spur_i=None, spur_q=None, input_loss_db=0.75,
+               frf=2.44e9, fif=10e6, stop=150e-9, run=None):
+    time = uneven_time(49e-9, stop)
     rf = 316e-6
     # the source EMF, whose half lies input_loss_db above the wave at rf_in
     emf = 2 * rf * 10 ** (input_loss_db / 20)
     amplitude_i, amplitude_q = (rf * 10 ** (gain / 20) for gain in (gain_i_db, gain_q_db))
-    wave_i = cosine(time, amplitude_i, 10e6, 20)
-    wave_q = cosine(time, amplitude_q, 10e6, 20 + q_from_i_degrees)
+    wave_i = cosine(time, amplitude_i, fif, 20)
+    wave_q = cosine(time, amplitude_q, fif, 20 + q_from_i_degrees)
     for spur, wave, amplitude in ((spur_i, wave_i, amplitude_i), (spur_q, wave_q, amplitude_q)):
         if spur:
             wave += cosine(time, amplitude * 10 ** (spur[1] / 20), spur[0], 45)
     common = 0.9 + cosine(time, 0.01, 50e6)
     write_table(folder / "chain.dat", {
-        "time": time, "v(source)": cosine(time, emf, 2.44e9, 40), "v(rf_in)": cosine(time, rf, 2.44e9, 10),
+        "time": time, "v(source)": cosine(time, emf, frf, 40), "v(rf_in)": cosine(time, rf, frf, 10),
         "v(if_ip)": common + wave_i / 2, "v(if_in)": common - wave_i / 2,
         "v(if_qp)": common + wave_q / 2, "v(if_qn)": common - wave_q / 2})
+    write_run(folder / "chain_run.txt", CHAIN_RUN | (run or {}))
     return ifmeasure.chain(folder)
 
 
@@ -118,26 +128,146 @@ def test_chain_phase_error_keeps_its_sign_on_either_sideband(tmp_path):
     assert chain_case(tmp_path, 20, 20, 87.0)["iq_phase_deg"] == pytest.approx(-3.0, abs=0.02)
 
 
+OTHER_CHANNEL = {"frf": 2.405e9, "flo": 2.395e9, "window_stop": 250e-9}
+
+
+def test_chain_at_another_channel(tmp_path):
+    # 200 ns hold 481 periods of 2.405 GHz and 479 of 2.395 GHz
+    figures = chain_case(tmp_path, 23.0, 22.5, 90.0, spur_q=(60e6, -28.0), frf=2.405e9, stop=250e-9, run=OTHER_CHANNEL)
+    assert figures["cg_i_db"] == pytest.approx(23.0, abs=0.01)
+    assert figures["cg_q_db"] == pytest.approx(22.5, abs=0.01)
+    assert figures["cg_i_emf_db"] == pytest.approx(22.25, abs=0.01)
+    assert figures["spur_dbc"] == pytest.approx(-28.0, abs=0.05)
+
+
+def test_chain_reads_no_tone_where_the_run_has_none(tmp_path):
+    # the run file says 2.44 GHz over a window of whole periods, while the source is at 2.405 GHz
+    with pytest.raises(ifmeasure.MeasureError, match="not a tone"):
+        chain_case(tmp_path, 23.0, 23.0, 90.0, frf=2.405e9, stop=250e-9, run={"window_stop": 250e-9})
+
+
+def test_chain_at_another_if(tmp_path):
+    # a 5 MHz IF, read where the old constant 10 MHz would find nothing
+    figures = chain_case(tmp_path, 22.0, 21.0, 90.0, frf=2.435e9, fif=5e6, stop=250e-9,
+                         run={"frf": 2.435e9, "window_stop": 250e-9})
+    assert figures["cg_i_db"] == pytest.approx(22.0, abs=0.01)
+    assert figures["cg_q_db"] == pytest.approx(21.0, abs=0.01)
+
+
+@pytest.mark.parametrize("spur_i, spur_q, expected", [((30e6, -26.0), (40e6, -32.0), -26.0), ((40e6, -32.0), (30e6, -26.0), -26.0)])
+def test_chain_spurs_follow_the_ripple_period(tmp_path, spur_i, spur_q, expected):
+    # a 25 ns ripple puts the spurs at 30, 40 and 50 MHz, and a 60 MHz tone is none of them
+    figures = chain_case(tmp_path, 22.0, 22.0, 90.0, spur_i=spur_i, spur_q=spur_q, run={"ripple_period": 25e-9})
+    assert figures["spur_dbc"] == pytest.approx(expected, abs=0.05)
+    figures = chain_case(tmp_path, 22.0, 22.0, 90.0, spur_i=(60e6, -20.0), run={"ripple_period": 25e-9})
+    assert figures["spur_dbc"] < -60
+
+
+@pytest.mark.parametrize("run", [{"flo": 2.4305e9, "frf": 2.4405e9}, {"window_start": 50.1e-9}, {"ripple_period": 30e-9},
+                                 {"flo": 2.44e9}, {"window_start": 150e-9}])
+def test_chain_fails_on_a_window_of_broken_periods(tmp_path, run):
+    # broken periods of the LO and the RF, of every tone, of the spurs, no IF, an empty window
+    with pytest.raises(ifmeasure.MeasureError):
+        chain_case(tmp_path, 22.0, 22.0, 90.0, run=run)
+
+
+def test_chain_fails_on_a_window_past_the_data(tmp_path):
+    with pytest.raises(ifmeasure.MeasureError, match="does not cover"):
+        chain_case(tmp_path, 22.0, 22.0, 90.0, run={"window_stop": 250e-9})
+
+
+# run files
+
+@pytest.mark.parametrize("text, message", [
+    (None, "missing"),
+    ("frf = 2.44e9\nflo = 2.43e9\nwindow_start = 5e-08\nwindow_stop = 1.5e-07\n", "ripple_period"),
+    ("frf = 2.44e9\nflo = 2.43e9\nripple_period = 2e-08\nwindow_start = 5e-08\nwindow_stop 1.5e-07\n", "line 5"),
+    ("frf = 2.44e9\nflo = 2.43e9\nripple_period = 2e-08\nwindow_start = 5e-08\nwindow_stop = 1.5x-07\n", "line 5"),
+    ("frf = 2.44e9\nflo = 2.43e9\nripple_period = 2e-08\nwindow_start = 5e-08\nwindow_stop = nan\n", "not finite"),
+    ("frf = 2.44e9\nflo = 2.43e9\nripple_period = 2e-08\nwindow_start = 5e-08\nwindow_stop = 1.5e-07\nfrf = 2.405e9\n", "twice"),
+    ("", "gives no"),
+])
+def test_chain_fails_on_a_missing_or_garbled_run_file(tmp_path, text, message):
+    chain_case(tmp_path, 22.0, 22.0, 90.0)
+    if text is None:
+        (tmp_path / "chain_run.txt").unlink()
+    else:
+        (tmp_path / "chain_run.txt").write_text(text)
+    with pytest.raises(ifmeasure.MeasureError, match=message):
+        ifmeasure.chain(tmp_path)
+    done = run_script("chain", tmp_path)
+    assert done.returncode == 1
+    assert "=" not in done.stdout
+
+
+def test_run_file_as_ngspice_prints_it(tmp_path):
+    (tmp_path / "run.txt").write_text("frf = 2.431234567800e+09\ntone2 = 2.000000000000e+06\n\ntone1 = 1.000000000000e+06\n")
+    run = ifmeasure.read_run(tmp_path / "run.txt", ("frf",), numbered="tone")
+    assert run["frf"] == 2.4312345678e9
+    assert run["tone"] == (1e6, 2e6)
+
+
+@pytest.mark.parametrize("text", ["tone1 = 1e6\ntone3 = 3e6\n", "frf = 1e9\n", "tone0 = 1e6\n"])
+def test_run_file_needs_tones_one_to_n(tmp_path, text):
+    (tmp_path / "run.txt").write_text(text)
+    with pytest.raises(ifmeasure.MeasureError, match="tone1 to toneN"):
+        ifmeasure.read_run(tmp_path / "run.txt", (), numbered="tone")
+
+
 # compression
 
-def compression_case(folder, change_i_db, change_q_db):
+COMPRESSION_RUN = {"frf": 2.44e9, "flo": 2.43e9, "small_start": 50e-9, "small_stop": 150e-9, "large_start": 200e-9, "large_stop": 300e-9}
+
+
+def compression_case(folder, change_i_db, change_q_db, loss_small_db=0.0, loss_large_db=0.0, run=None):
+    """Changes of the gain against rf_in, with rf_in loss_small_db and loss_large_db below half the source EMF."""
     time = uneven_time(49e-9, 300e-9)
     small, large = 316e-6, 12.6e-3
-    rf = np.where(time < 150e-9, small, large)
+    late = time >= 150e-9
+    rf = np.where(late, large, small)
+    emf = 2 * rf * 10 ** (np.where(late, loss_large_db, loss_small_db) / 20)
     gain = 10 ** (21 / 20)
-    wave_i = rf * gain * np.where(time < 150e-9, 1, 10 ** (change_i_db / 20)) * np.cos(2 * math.pi * 10e6 * time)
-    wave_q = rf * gain * np.where(time < 150e-9, 1, 10 ** (change_q_db / 20)) * np.sin(2 * math.pi * 10e6 * time)
+    wave_i = rf * gain * np.where(late, 10 ** (change_i_db / 20), 1) * np.cos(2 * math.pi * 10e6 * time)
+    wave_q = rf * gain * np.where(late, 10 ** (change_q_db / 20), 1) * np.sin(2 * math.pi * 10e6 * time)
     write_table(folder / "compression.dat", {
-        "time": time, "v(rf_in)": rf * np.sin(2 * math.pi * 2.44e9 * time),
+        "time": time, "v(source)": emf * np.sin(2 * math.pi * 2.44e9 * time + 0.3), "v(rf_in)": rf * np.sin(2 * math.pi * 2.44e9 * time),
         "v(if_ip)": 0.9 + wave_i / 2, "v(if_in)": 0.9 - wave_i / 2,
         "v(if_qp)": 0.9 + wave_q / 2, "v(if_qn)": 0.9 - wave_q / 2})
-    return ifmeasure.compression(folder)["gain_change_db"]
+    write_run(folder / "compression_run.txt", COMPRESSION_RUN | (run or {}))
+    return ifmeasure.compression(folder)
 
 
 @pytest.mark.parametrize("change_i, change_q, expected", [
     (-0.7, 0.3, -0.7), (0.3, -0.7, -0.7), (0.9, -0.2, 0.9), (-0.2, 0.9, 0.9)])
 def test_compression_keeps_the_worst_signed_change(tmp_path, change_i, change_q, expected):
-    assert compression_case(tmp_path, change_i, change_q) == pytest.approx(expected, abs=0.01)
+    figures = compression_case(tmp_path, change_i, change_q)
+    assert figures["gain_change_db"] == pytest.approx(expected, abs=0.01)
+    assert figures["gain_change_rf_in_db"] == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("change_i, change_q", [(-0.8, -0.6), (-0.6, -0.8)])
+def test_compression_is_referred_to_the_source(tmp_path, change_i, change_q):
+    # the input itself loses 0.4 dB more at the large level, which the source-referred change keeps
+    figures = compression_case(tmp_path, change_i, change_q, loss_small_db=0.2, loss_large_db=0.6)
+    assert figures["gain_change_i_db"] == pytest.approx(change_i - 0.4, abs=0.01)
+    assert figures["gain_change_q_db"] == pytest.approx(change_q - 0.4, abs=0.01)
+    assert figures["gain_change_db"] == pytest.approx(-1.2, abs=0.01)
+    assert figures["gain_change_rf_in_db"] == pytest.approx(-0.8, abs=0.01)
+
+
+def test_compression_source_gain_rising(tmp_path):
+    figures = compression_case(tmp_path, 0.1, -0.2, loss_small_db=0.5, loss_large_db=0.1)
+    assert figures["gain_change_i_db"] == pytest.approx(0.5, abs=0.01)
+    assert figures["gain_change_db"] == pytest.approx(0.5, abs=0.01)
+    assert figures["gain_change_rf_in_db"] == pytest.approx(-0.2, abs=0.01)
+
+
+@pytest.mark.parametrize("run", [{"frf": 2.405e9, "flo": 2.395e9}, {"flo": 2.4305e9, "frf": 2.4405e9},
+                                 {"large_start": 200.1e-9}, {"small_stop": 50e-9}])
+def test_compression_fails_off_the_run(tmp_path, run):
+    # a tone that isn't there, broken periods of the LO, the RF or the IF, an empty window
+    with pytest.raises(ifmeasure.MeasureError):
+        compression_case(tmp_path, -0.5, -0.5, run=run)
 
 
 # supply rejection
@@ -145,24 +275,28 @@ def test_compression_keeps_the_worst_signed_change(tmp_path, change_i, change_q,
 TONES = (1e6, 2e6, 3e6, 5e6, 7e6, 10e6, 14e6, 20e6)
 
 
-def psrr_case(folder, rejections, slopes=None, ripple=8e-3):
+PSRR_RUN = {"flo": 2.43e9, "window_start": 100e-9, "window_stop": 1100e-9}
+
+
+def psrr_case(folder, rejections, slopes=None, ripple=8e-3, tones=TONES, run=None):
     """rejections: dB for each (path, tone); slopes: V/s of a slow drift on each named wave."""
     slopes = slopes or {}
     time = uneven_time(99e-9, 1100e-9, step=100e-12)
-    supply = 1.2 + sum(cosine(time, ripple, frequency, 30 * index) for index, frequency in enumerate(TONES))
+    supply = 1.2 + sum(cosine(time, ripple, frequency, 30 * index) for index, frequency in enumerate(tones))
 
     def wave(name, level, gains):
-        tones = sum(cosine(time, ripple * gain, frequency, 30 * index + 70) for index, (frequency, gain) in enumerate(zip(TONES, gains)))
-        return level + tones + slopes.get(name, 0) * (time - 600e-9)
+        sines = sum(cosine(time, ripple * gain, frequency, 30 * index + 70) for index, (frequency, gain) in enumerate(zip(tones, gains)))
+        return level + sines + slopes.get(name, 0) * (time - 600e-9)
 
     columns = {"time": time, "v(vdd)": supply}
     for path, level in (("i", 2e-3), ("q", -3e-3)):
-        difference = wave(path, level, [10 ** (-rejections.get((path, frequency), 60.0) / 20) for frequency in TONES])
-        common = wave("cm", 0.9, [1.0] * len(TONES))
+        difference = wave(path, level, [10 ** (-rejections.get((path, frequency), 60.0) / 20) for frequency in tones])
+        common = wave("cm", 0.9, [1.0] * len(tones))
         columns[f"v(if_{path}p)"], columns[f"v(if_{path}n)"] = common + difference / 2, common - difference / 2
-    columns["v(xdut.vlo)"] = wave("vlo", 0.70, [0.2] * len(TONES))
-    columns["v(xdut.vcg)"] = wave("vcg", 0.78, [0.3] * len(TONES))
+    columns["v(xdut.vlo)"] = wave("vlo", 0.70, [0.2] * len(tones))
+    columns["v(xdut.vcg)"] = wave("vcg", 0.78, [0.3] * len(tones))
     write_table(folder / "psrr.dat", columns)
+    write_run(folder / "psrr_run.txt", PSRR_RUN | {f"tone{index}": frequency for index, frequency in enumerate(tones, 1)} | (run or {}))
     return ifmeasure.psrr(folder)
 
 
@@ -171,6 +305,28 @@ def test_psrr_takes_the_least_rejection_of_either_path(tmp_path, worse, better, 
     figures = psrr_case(tmp_path, {worse: 38.0, better: 41.0})
     assert figures["psrr_db"] == pytest.approx(38.0, abs=0.05)
     assert figures["psrr_worst_mhz"] == tone_mhz
+
+
+@pytest.mark.parametrize("worse, better, tone_mhz", [(("q", 4e6), ("i", 9e6), 4), (("i", 9e6), ("q", 4e6), 9)])
+def test_psrr_reads_the_tones_of_its_run(tmp_path, worse, better, tone_mhz):
+    figures = psrr_case(tmp_path, {worse: 37.0, better: 42.0}, tones=(4e6, 6e6, 9e6))
+    assert figures["psrr_db"] == pytest.approx(37.0, abs=0.05)
+    assert figures["psrr_worst_mhz"] == tone_mhz
+
+
+@pytest.mark.parametrize("run, message", [({"tone2": 4e6}, "no supply ripple"), ({"tone2": 5e6}, "twice"),
+                                          ({"flo": 2.4305e9}, "periods of the LO"), ({"tone3": 2.5e6}, "periods"),
+                                          ({"window_start": 200e-9, "window_stop": 1200e-9}, "does not cover"),
+                                          ({"tone9": 30e6, "tone11": 40e6}, "tone1 to toneN")])
+def test_psrr_fails_off_the_run(tmp_path, run, message):
+    with pytest.raises(ifmeasure.MeasureError, match=message):
+        psrr_case(tmp_path, {}, run=run)
+
+
+def test_psrr_fails_without_its_run_file(tmp_path):
+    psrr_case(tmp_path, {})
+    (tmp_path / "psrr_run.txt").unlink()
+    assert run_script("psrr", tmp_path).returncode == 1
 
 
 def test_psrr_is_referred_to_the_supply_ripple(tmp_path):
@@ -251,23 +407,25 @@ def source_noise_at_if(rf_current_per_volt, load_ohms):
     return 2 * conversion**2 * 4 * 1.380649e-23 * 290 * 50
 
 
-def noise_case(folder, factors, gate_noise=0.1e-18, celsius=16.85):
+def noise_case(folder, factors, gate_noise=0.1e-18, celsius=16.85, frf=2.44e9, fif=10e6, run=None):
     """factors: the noise factor of each held state, which the case gives at 290 K."""
     (folder / "noise_parts.txt").write_text(PARTS.format(celsius=celsius))
+    write_run(folder / "noise_run.txt", {"frf": frf, "flo": frf - fif} | (run or {}))
+    middle = (frf + fif) / 2
     for state, factor in factors.items():
         node = f"v(if_{state})"
-        # 0.1 V at the on load of 5 ohm per volt of EMF is 20 mA/V of RF current, and 400 ohm at 10 MHz
-        ac_table(folder / f"noise_{state}_drive.dat", [(10e6, {"v(source)": 1, node: 3 - 1j}), (1.225e9, {"v(source)": 1, node: 0.2j}),
-                                                       (2.44e9, {"v(source)": 1, node: 0.06 + 0.08j})])
-        ac_table(folder / f"noise_{state}_load.dat", [(10e6, {node: 240 - 320j}), (1.225e9, {node: 9 - 9j}), (2.44e9, {node: 3 - 4j})])
+        # 0.1 V at the on load of 5 ohm per volt of EMF is 20 mA/V of RF current, and 400 ohm at the IF
+        ac_table(folder / f"noise_{state}_drive.dat", [(fif, {"v(source)": 1, node: 3 - 1j}), (middle, {"v(source)": 1, node: 0.2j}),
+                                                       (frf, {"v(source)": 1, node: 0.06 + 0.08j})])
+        ac_table(folder / f"noise_{state}_load.dat", [(fif, {node: 240 - 320j}), (middle, {node: 9 - 9j}), (frf, {node: 3 - 4j})])
         rf = {"source": 1e-18, "lna": 0.5e-18, "gate": gate_noise, "switch": 0.05e-18, "tia": 0.2e-18, "load": 0.01e-18}
         rf["lna"] = (factor - 0.4) * rf["source"] - rf["source"] - rf["gate"]
-        noise_table(folder / f"noise_{state}_rf.dat", 2.44e9, rf, state)
+        noise_table(folder / f"noise_{state}_rf.dat", frf, rf, state)
         # the IF part is set to add exactly 0.4 to the noise factor
         after_x = 0.4 * source_noise_at_if(0.02, 400)
         intermediate = {"source": 1e-19, "lna": 1e-18, "gate": 1000 * gate_noise, "switch": 0.2 * after_x,
                         "tia": 0.3 * after_x, "load": 0.5 * after_x}
-        noise_table(folder / f"noise_{state}_if_{state[0]}.dat", 10e6, intermediate, state)
+        noise_table(folder / f"noise_{state}_if_{state[0]}.dat", fif, intermediate, state)
     return ifmeasure.noise(folder)["nf_dsb_db"]
 
 
@@ -296,6 +454,36 @@ def test_noisy_gate_resistor_leaves_the_if_part_alone(tmp_path):
         (tmp_path / name).mkdir()
         # R_g's noise near 10 MHz grows 1000 times with it, and must not count
         assert noise_case(tmp_path / name, factors, gate_noise) == pytest.approx(10 * math.log10(2.0), abs=0.01)
+
+
+def test_noise_parts_of_each_state(tmp_path):
+    factors = {"ip": 2.0, "qp": 2.2, "in": 2.4, "qn": 2.6}
+    noise_case(tmp_path, factors)
+    parts = ifmeasure.noise_parts(tmp_path)
+    for state, factor in factors.items():
+        assert parts[state]["rf"] == pytest.approx(factor - 0.4, rel=1e-6)
+        assert parts[state]["if"] == pytest.approx(0.4, rel=1e-6)
+
+
+def test_noise_at_another_channel(tmp_path):
+    factors = {state: 2.0 for state in ("ip", "qp", "in", "qn")}
+    assert noise_case(tmp_path, factors, frf=2.405e9, fif=5e6) == pytest.approx(10 * math.log10(2.0), abs=0.01)
+
+
+@pytest.mark.parametrize("run", [{"frf": 2.44e9, "flo": 2.43e9}, {"flo": 2.4e9}, {"flo": 2.405e9}])
+def test_noise_fails_where_the_run_has_no_point(tmp_path, run):
+    # tables at 2.405 GHz and 10 MHz, against a run file of another RF, another IF, or no IF
+    factors = {state: 2.0 for state in ("ip", "qp", "in", "qn")}
+    assert noise_case(tmp_path, factors, frf=2.405e9) == pytest.approx(10 * math.log10(2.0), abs=0.01)
+    write_run(tmp_path / "noise_run.txt", {"frf": 2.405e9, "flo": 2.395e9} | run)
+    with pytest.raises(ifmeasure.MeasureError, match="no point|no ac point|no IF"):
+        ifmeasure.noise(tmp_path)
+
+
+def test_noise_fails_without_its_run_file(tmp_path):
+    noise_case(tmp_path, {state: 2.0 for state in ("ip", "qp", "in", "qn")})
+    (tmp_path / "noise_run.txt").unlink()
+    assert run_script("noise", tmp_path).returncode == 1
 
 
 def test_noise_fails_when_an_if_part_instance_is_gone(tmp_path):

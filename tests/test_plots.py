@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "doc"))
 
 import plots  # noqa: E402
 from ifmeasure import MeasureError  # noqa: E402
-from test_ifmeasure import cosine, uneven_time  # noqa: E402
+from test_ifmeasure import CHAIN_RUN, COMPRESSION_RUN, PSRR_RUN, cosine, uneven_time, write_run  # noqa: E402
 
 
 def write_table(path, columns):
@@ -32,11 +32,15 @@ def write_compression(folder, gains_i, gains_q):
     time = uneven_time(49e-9, 300e-9, 5e-12, seed=5)
     late = time >= 150e-9
     amplitude = np.where(late, 25.18e-3, 316e-6)
-    columns = {"time": time, "v(rf_in)": amplitude * np.sin(2 * math.pi * 2.44e9 * time)}
+    # the input loses 0.2 dB more at the large level, which the plot's gain against rf_in leaves out
+    emf = 2 * amplitude * np.where(late, 10 ** (0.4 / 20), 10 ** (0.2 / 20))
+    columns = {"time": time, "v(source)": emf * np.sin(2 * math.pi * 2.44e9 * time + 0.2),
+               "v(rf_in)": amplitude * np.sin(2 * math.pi * 2.44e9 * time)}
     for side, (small, large) in (("i", gains_i), ("q", gains_q)):
         gain = np.where(late, 10 ** (large / 20), 10 ** (small / 20))
         columns.update(split(side, gain * amplitude * np.cos(2 * math.pi * 10e6 * time + 0.7)))
     write_table(folder / "compression.dat", columns)
+    write_run(folder / "compression_run.txt", COMPRESSION_RUN)
 
 
 def test_gain_points_in_level_order(tmp_path):
@@ -59,8 +63,9 @@ def test_gain_points_need_the_table(tmp_path):
 
 
 def test_gain_points_refuse_a_table_without_q(tmp_path):
-    time = np.linspace(49e-9, 300e-9, 1000)
-    write_table(tmp_path / "compression.dat", {"time": time, "v(rf_in)": time, **split("i", time)})
+    time = uneven_time(49e-9, 300e-9)
+    write_table(tmp_path / "compression.dat", {"time": time, "v(source)": cosine(time, 1e-3, 2.44e9), "v(rf_in)": time, **split("i", time)})
+    write_run(tmp_path / "compression_run.txt", COMPRESSION_RUN)
     with pytest.raises(MeasureError, match="if_qp"):
         plots.gain_points(tmp_path)
 
@@ -132,6 +137,8 @@ def write_psrr(folder, peak=8e-3, rejection_i=REJECTION_I, rejection_q=REJECTION
     columns["v(xdut.vlo)"] = np.full_like(time, 0.7)
     columns["v(xdut.vcg)"] = np.full_like(time, 0.9)
     write_table(folder / "psrr.dat", columns)
+    write_run(folder / "psrr_run.txt", PSRR_RUN | {"window_start": offset, "window_stop": offset + 1e-6}
+              | {f"tone{index}": frequency for index, frequency in enumerate(TONES, 1)})
 
 
 def test_rejection_at_each_tone(tmp_path):
@@ -159,6 +166,23 @@ def test_rejection_needs_ripple(tmp_path):
     write_psrr(tmp_path, peak=1e-5)
     with pytest.raises(MeasureError, match="no supply ripple"):
         plots.rejection_per_tone(tmp_path)
+
+
+def test_rejection_reads_the_tones_of_the_run(tmp_path):
+    # the run file names the last two tones in the other order
+    write_psrr(tmp_path)
+    write_run(tmp_path / "psrr_run.txt", PSRR_RUN | {"window_start": 400e-9, "window_stop": 1400e-9}
+              | {f"tone{index}": frequency for index, frequency in enumerate(TONES[:6] + (20e6, 14e6), 1)})
+    tones, rejection_i, _ = plots.rejection_per_tone(tmp_path)
+    assert list(tones) == list(TONES[:6] + (20e6, 14e6))
+    assert rejection_i == pytest.approx(REJECTION_I[:6] + (REJECTION_I[7], REJECTION_I[6]), abs=0.05)
+
+
+def test_spectrum_needs_the_run_file(tmp_path):
+    time = uneven_time(0, 150e-9, 10e-12, seed=5)
+    write_table(tmp_path / "chain.dat", {"time": time, **split("i", cosine(time, 5e-3, 10e6)), **split("q", time)})
+    with pytest.raises(MeasureError, match="chain_run.txt is missing"):
+        plots.if_spectrum(tmp_path)
 
 
 def test_rejection_needs_a_whole_window(tmp_path):
@@ -202,6 +226,7 @@ def test_if_spectrum_reads_the_differential_i_output(tmp_path):
     columns.update(split("i", cosine(time, 5e-3, 10e6) + cosine(time, 2e-5, 50e6)))
     columns.update(split("q", cosine(time, 0.3, 40e6)))
     write_table(tmp_path / "chain.dat", columns)
+    write_run(tmp_path / "chain_run.txt", CHAIN_RUN)
     frequencies, magnitudes = plots.if_spectrum(tmp_path)
     assert magnitudes[1] == pytest.approx(5e-3, rel=1e-3)
     assert magnitudes[5] == pytest.approx(2e-5, abs=1e-7)

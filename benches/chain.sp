@@ -11,7 +11,9 @@ Sumstack chain: -60 dBm at 2.44 GHz down-converted to a 10 MHz IF
 .csparam frf={frf} flo={flo} ripple_period={ripple_period} window_start={window_start} window_stop={window_stop}
 
 * supplies, with the square ripple on the IP's rail alone
-vdd vdd 0 pulse({vdd-ripple_vpp/2} {vdd+ripple_vpp/2} 0 0.5n 0.5n {ripple_period/2-0.5n} {ripple_period})
+* The high level keeps a literal 9.5 ns at every period. A width computed from ripple_period comes out one
+* rounding step off 9.5n, which moves the time points and the figures in their last printed digit.
+vdd vdd 0 pulse({vdd-ripple_vpp/2} {vdd+ripple_vpp/2} 0 0.5n 0.5n 9.5n {ripple_period})
 vddlo vddlo 0 {vdd}
 
 * static pins

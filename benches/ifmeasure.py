@@ -366,7 +366,7 @@ def instance_path(device):
     return device.split(".", 1)[1] + "." if "." in device else device + "."
 
 
-def noise_parts(folder):
+def noise_parts(folder, states=NOISE["states"]):
     """The RF and the IF part of the noise factor in each held state, by state.
 
     The RF part holds every device before node x at frf, the source included, and the IF part the
@@ -381,7 +381,7 @@ def noise_parts(folder):
         return instance_path(device).startswith(tuple(if_part))
 
     parts = {}
-    for state in NOISE["states"]:
+    for state in states:
         at_rf = device_noise(folder / f"noise_{state}_rf.dat", frf)
         if source not in at_rf:
             raise MeasureError(f"noise_{state}_rf.dat has no noise of the source {source}")

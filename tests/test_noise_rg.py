@@ -1,0 +1,124 @@
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import ifmeasure  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+LIBRARIES = (("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
+             ("cornerCAP.lib", "cap_typ"), ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", "dio_tt"))
+OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
+
+# one held state keeps the two runs to a few CPU seconds
+STATE = "ip"
+HOT_OHMS = 10e3
+HOT_KELVIN_ABOVE = 2700.0
+HOT = "r.xdut.xcore.xlna.rrg_hot"
+GATE_RESISTOR = "xdut.xcore.xlna.xrg."
+
+
+def kit_files():
+    files = [KIT / "models" / name for name, _ in LIBRARIES] + [KIT / "models" / "sg13g2_bondpad.lib"]
+    files += [KIT / "osdi" / f"{name}.osdi" for name in OSDI]
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    if missing := [str(path) for path in files if not path.is_file()]:
+        pytest.fail(f"the kit is missing {' '.join(missing)}")
+
+
+def header(temperature=27, vdd=1.2):
+    lines = [f".lib {KIT / 'models' / name} {section}" for name, section in LIBRARIES]
+    lines += [f".include {KIT / 'models' / 'sg13g2_bondpad.lib'}", ".option seed=1 method=gear reltol=1e-4",
+              f".temp {temperature}", f".param vdd={vdd}"]
+    return lines
+
+
+def ngspice(folder, deck):
+    """Runs one deck in folder with the kit's device models and returns its CPU seconds."""
+    init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {KIT / 'osdi' / name}.osdi" for name in OSDI]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    (folder / (Path(deck).stem + ".log")).write_text(done.stdout + done.stderr)
+    log = done.stdout + done.stderr
+    if done.returncode != 0 or re.search(r"^\s*error|unknown model|no such vector", log, re.IGNORECASE | re.MULTILINE):
+        pytest.fail(f"ngspice failed on {deck} in {folder} (exit {done.returncode})")
+    return after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+
+def noise_run(folder, patch=None):
+    """The noise deck itself at tt on the schematic core, in one held state, with the patch applied to a copy of spice/."""
+    shutil.copytree(ROOT / "spice", folder / "spice")
+    if patch:
+        applied = subprocess.run(["patch", "-p1", "-d", str(folder), "-i", str(patch)], capture_output=True, text=True)
+        if applied.returncode != 0:
+            pytest.fail(f"{patch.name} does not apply: {applied.stdout}{applied.stderr}")
+    lines = (ROOT / "benches" / "noise.sp").read_text().splitlines()
+    loop = [index for index, line in enumerate(lines) if line.strip() == "foreach state ip qp in qn"]
+    assert len(loop) == 1, "the noise deck's loop over the held states has changed"
+    lines[loop[0]] = f"foreach state {STATE}"
+    (folder / "benches").mkdir()
+    (folder / "benches" / "noise.sp").write_text("\n".join([lines[0], *header(), *lines[1:]]) + "\n")
+    seconds = ngspice(folder / "benches", "noise.sp")
+    return folder / "benches", seconds
+
+
+def gate_resistor_ohms(folder):
+    """DC resistance of R_g as spice/lna.sp draws it, from the kit at tt and 27 C."""
+    found = re.search(r"^xrg\s+\S+\s+\S+\s+\S+\s+rsil\s+([^$\n]*)", (ROOT / "spice" / "lna.sp").read_text(), re.MULTILINE)
+    assert found, "spice/lna.sp has no rsil line xrg"
+    folder.mkdir()
+    (folder / "rsil.sp").write_text("\n".join([
+        "resistance of the lna's r_g", *header(), "v1 a 0 10m", f"x1 a 0 0 rsil {found.group(1).strip()}",
+        ".control", "op", "let ohms = -10m / v1#branch", "set numdgt=12", "print ohms > rsil_run.txt", "quit", ".endc", ".end"]) + "\n")
+    ngspice(folder, "rsil.sp")
+    return ifmeasure.read_run(folder / "rsil_run.txt", ("ohms",))["ohms"]
+
+
+def test_noisy_gate_resistor_moves_only_the_rf_part(tmp_path):
+    kit_files()
+    patch = CASES / "noisy_rg.patch"
+    assert f"rrg_hot rg_hot rg_cancel {HOT_OHMS / 1e3:g}k dtemp={HOT_KELVIN_ABOVE:g}" in patch.read_text()
+    (tmp_path / "quiet").mkdir()
+    (tmp_path / "noisy").mkdir()
+    quiet_folder, quiet_seconds = noise_run(tmp_path / "quiet")
+    noisy_folder, noisy_seconds = noise_run(tmp_path / "noisy", patch)
+    print(f"noise deck in state {STATE}: {quiet_seconds:.1f} CPU s as designed, {noisy_seconds:.1f} CPU s with the noisy R_g")
+
+    quiet = ifmeasure.noise_parts(quiet_folder, (STATE,))[STATE]
+    noisy = ifmeasure.noise_parts(noisy_folder, (STATE,))[STATE]
+    run = ifmeasure.read_run(noisy_folder / "noise_run.txt", ("frf", "flo"))
+    frf, fif = run["frf"], ifmeasure.intermediate(run)
+    source, kelvin, _ = ifmeasure.read_parts(noisy_folder / "noise_parts.txt")
+    at_rf = {name: ifmeasure.device_noise(folder / f"noise_{STATE}_rf.dat", frf) for name, folder in
+             (("quiet", quiet_folder), ("noisy", noisy_folder))}
+    source_at_290 = at_rf["quiet"][source] * ifmeasure.T0 / kelvin
+
+    # the hot resistor is loud at the IF too, where only the devices after x count
+    at_if = ifmeasure.device_noise(noisy_folder / f"noise_{STATE}_if_{STATE[0]}.dat", fif)
+    assert HOT in at_if and HOT in at_rf["noisy"]
+    assert noisy["if"] == pytest.approx(quiet["if"], rel=1e-4)
+
+    # the RF part grows by the hot resistor's own share and by nothing else
+    grown = noisy["rf"] - quiet["rf"]
+    assert grown > 0.1
+    assert grown == pytest.approx(at_rf["noisy"][HOT] / source_at_290, rel=1e-3)
+
+    # and by as much as R_g's own thermal noise scaled to the hot resistor's temperature and value
+    gate = sum(power for device, power in at_rf["quiet"].items() if ifmeasure.instance_path(device).startswith(GATE_RESISTOR))
+    assert gate > 0
+    expected = gate * (kelvin + HOT_KELVIN_ABOVE) * HOT_OHMS / (kelvin * gate_resistor_ohms(tmp_path / "rsil")) / source_at_290
+    print(f"rf part {quiet['rf']:.4f} to {noisy['rf']:.4f}, grown {grown:.4f} against {expected:.4f}; if part {quiet['if']:.6f} to {noisy['if']:.6f}")
+    assert grown == pytest.approx(expected, rel=0.1)

@@ -12,7 +12,7 @@ BOLTZMANN = 1.380649e-23
 T0 = 290.0
 SOURCE_OHMS = 50.0
 
-# tables and run files of each deck; the frequencies and windows come from the run file
+# tables and run files of each deck, whose run file gives the frequencies and windows
 CHAIN = {"file": "chain.dat", "run": "chain_run.txt", "values": ("frf", "flo", "ripple_period", "window_start", "window_stop")}
 COMPRESSION = {"file": "compression.dat", "run": "compression_run.txt",
                "values": ("frf", "flo", "small_start", "small_stop", "large_start", "large_stop")}
@@ -120,6 +120,14 @@ def whole_periods(frequency, start, stop, name="a tone"):
         raise MeasureError(f"the window {start:.4g} to {stop:.4g} s holds {periods:.6g} periods of {name} at {frequency:.6g} Hz")
 
 
+def segments(time, values, start, stop):
+    """Points of a piecewise-linear waveform over [start, stop], its ends interpolated."""
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return t, v
+
+
 def tone(time, values, frequency, start, stop):
     """Complex peak amplitude of one tone over [start, stop], exact for a piecewise-linear waveform.
 
@@ -130,9 +138,7 @@ def tone(time, values, frequency, start, stop):
     whole_periods(frequency, start, stop)
     if np.any(np.diff(time) < 0):
         raise MeasureError("time is not monotonic")
-    inside = (time > start) & (time < stop)
-    t = np.concatenate(([start], time[inside], [stop]))
-    v = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    t, v = segments(time, values, start, stop)
     keep = np.diff(t) > 0
     a, h = t[:-1][keep], np.diff(t)[keep]
     va, vb = v[:-1][keep], v[1:][keep]
@@ -148,9 +154,7 @@ def tone(time, values, frequency, start, stop):
 def source_tone(time, values, frequency, start, stop, name):
     """The tone of a source that must be a sine at frequency over the window, which shows that the run's frequency is right."""
     found = tone(time, values, frequency, start, stop)
-    inside = (time > start) & (time < stop)
-    t = np.concatenate(([start], time[inside], [stop]))
-    v = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    t, v = segments(time, values, start, stop)
     h = np.diff(t)
     mean = np.sum(h * (v[:-1] + v[1:]) / 2) / (stop - start)
     square = np.sum(h * (v[:-1] ** 2 + v[:-1] * v[1:] + v[1:] ** 2) / 3) / (stop - start)
@@ -260,9 +264,7 @@ def drift(time, values, frequencies, start, stop):
     middle = (start + stop) / 2
 
     # projections of the waveform on the line and on each tone, exact for straight segments
-    inside = (time > start) & (time < stop)
-    t = np.concatenate(([start], time[inside], [stop]))
-    v = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    t, v = segments(time, values, start, stop)
     r = (t - middle) / length
     h = np.diff(t)
     projections = [np.sum(h * (v[:-1] + v[1:]) / 2),

@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from ifmeasure import MeasureError, chain_run, column, compression_gains, paths, psrr_rejections, read_table, tone  # noqa: E402
+from ifmeasure import MeasureError, chain_run, column, compression_gains, paths, psrr_rejections, read_table, segments, tone  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:green"}
@@ -84,9 +84,7 @@ def window_mean(time, values, start, stop):
     """Mean over [start, stop] of a piecewise-linear waveform."""
     if time[0] > start + 1e-15 or time[-1] < stop - 1e-15:
         raise MeasureError(f"the data ({time[0]:.4g} to {time[-1]:.4g} s) does not cover the window {start:.4g} to {stop:.4g} s")
-    inside = (time > start) & (time < stop)
-    t = np.concatenate(([start], time[inside], [stop]))
-    v = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    t, v = segments(time, values, start, stop)
     return float(np.sum(np.diff(t) * (v[:-1] + v[1:]) / 2) / (stop - start))
 
 

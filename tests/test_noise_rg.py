@@ -75,14 +75,19 @@ def noise_run(folder, patch=None):
     return folder / "benches", seconds
 
 
-def gate_resistor_ohms(folder):
-    """DC resistance of R_g as spice/lna.sp draws it, from the kit at tt and 27 C."""
+def gate_resistance(folder, frequency):
+    """Real part of R_g's impedance seen from the LNA gate at frequency, with its far end grounded, at tt and 27 C.
+
+    At 2.44 GHz the body capacitance of the long rsil shunts most of its own noise to vss before it reaches
+    the gate, so its noise at the gate is that of this real part, far below its DC resistance.
+    """
     found = re.search(r"^xrg\s+\S+\s+\S+\s+\S+\s+rsil\s+([^$\n]*)", (ROOT / "spice" / "lna.sp").read_text(), re.MULTILINE)
     assert found, "spice/lna.sp has no rsil line xrg"
     folder.mkdir()
     (folder / "rsil.sp").write_text("\n".join([
-        "resistance of the lna's r_g", *header(), "v1 a 0 10m", f"x1 a 0 0 rsil {found.group(1).strip()}",
-        ".control", "op", "let ohms = -10m / v1#branch", "set numdgt=12", "print ohms > rsil_run.txt", "quit", ".endc", ".end"]) + "\n")
+        "impedance of the lna's r_g from its gate end", *header(), "itest 0 gate dc 0 ac 1", f"xrg 0 gate 0 rsil {found.group(1).strip()}",
+        ".control", f"ac lin 1 {frequency:.12g} {frequency:.12g}", "let ohms = real(v(gate))", "set numdgt=12",
+        "print ohms > rsil_run.txt", "quit", ".endc", ".end"]) + "\n")
     ngspice(folder, "rsil.sp")
     return ifmeasure.read_run(folder / "rsil_run.txt", ("ohms",))["ohms"]
 
@@ -106,19 +111,23 @@ def test_noisy_gate_resistor_moves_only_the_rf_part(tmp_path):
              (("quiet", quiet_folder), ("noisy", noisy_folder))}
     source_at_290 = at_rf["quiet"][source] * ifmeasure.T0 / kelvin
 
-    # the hot resistor is loud at the IF too, where only the devices after x count
+    # the hot resistor is louder at the IF output than every device after x together, and must not count there
+    _, _, if_part = ifmeasure.read_parts(noisy_folder / "noise_parts.txt")
     at_if = ifmeasure.device_noise(noisy_folder / f"noise_{STATE}_if_{STATE[0]}.dat", fif)
-    assert HOT in at_if and HOT in at_rf["noisy"]
-    assert noisy["if"] == pytest.approx(quiet["if"], rel=1e-4)
+    after_x = sum(power for device, power in at_if.items() if ifmeasure.instance_path(device).startswith(tuple(if_part)))
+    assert HOT in at_rf["noisy"] and at_if[HOT] > after_x
+    assert noisy["if"] == pytest.approx(quiet["if"], rel=1e-6)
 
     # the RF part grows by the hot resistor's own share and by nothing else
     grown = noisy["rf"] - quiet["rf"]
     assert grown > 0.1
     assert grown == pytest.approx(at_rf["noisy"][HOT] / source_at_290, rel=1e-3)
 
-    # and by as much as R_g's own thermal noise scaled to the hot resistor's temperature and value
+    # and by R_g's own noise scaled from 4kT Re(Z) at the gate to the hot resistor's 4kT R, both at the gate end
     gate = sum(power for device, power in at_rf["quiet"].items() if ifmeasure.instance_path(device).startswith(GATE_RESISTOR))
     assert gate > 0
-    expected = gate * (kelvin + HOT_KELVIN_ABOVE) * HOT_OHMS / (kelvin * gate_resistor_ohms(tmp_path / "rsil")) / source_at_290
-    print(f"rf part {quiet['rf']:.4f} to {noisy['rf']:.4f}, grown {grown:.4f} against {expected:.4f}; if part {quiet['if']:.6f} to {noisy['if']:.6f}")
-    assert grown == pytest.approx(expected, rel=0.1)
+    ohms = gate_resistance(tmp_path / "rsil", frf)
+    expected = gate * (kelvin + HOT_KELVIN_ABOVE) * HOT_OHMS / (kelvin * ohms) / source_at_290
+    print(f"R_g {ohms:.1f} ohm at the gate, rf part {quiet['rf']:.4f} to {noisy['rf']:.4f}, grown {grown:.4f} against {expected:.4f}, "
+          f"if part {quiet['if']:.6f} to {noisy['if']:.6f}")
+    assert grown == pytest.approx(expected, rel=0.02)

@@ -1,9 +1,8 @@
 Sumstack noise figure estimate with the LO held in each of its four states
 .include ../spice/rx_frontend.sp
-
-* gate swing of the running LO per volt of vdd, which sets the held on and off levels about v_lo
-.param lo_swing=0.52
-.csparam lo_vpp={lo_swing*vdd}
+.include ../benches/lo_driver.sp
+.include ../benches/lo_held.sp
+.param held=0
 
 * the run's RF and LO, whose difference is the IF of the noise runs
 .param frf=2.44e9 flo=2.43e9
@@ -12,6 +11,9 @@ Sumstack noise figure estimate with the LO held in each of its four states
 vdd vdd 0 {vdd}
 
 xdut vdd 0 rf_in lo_ip lo_qp lo_in lo_qn if_ip if_in if_qp if_qn vdd 0 0 rx_frontend
+
+* the running lo for the first 20 ns, whose gate swing sets the held on and off levels about v_lo
+xrun vdd 0 lo_ip lo_qp lo_in lo_qn lo_running held={held}
 
 vrf source 0 dc 0 ac 1
 rsource source rf_in 50
@@ -63,10 +65,20 @@ echo source rsource > noise_parts.txt
 echo temperature $temp >> noise_parts.txt
 echo if_part xdut.xcore.xmix xdut.xcore.xtia xdut.xotb xdut.xrep.xrfc xdut.xrep.xrxb xdut.xrep.xrxc xdut.xrep.xdxt >> noise_parts.txt
 
+* running gate swing
+tran 10p 20n 0 10p
+meas tran lo_pp pp v(lo_ip) from=10n to=20n
+let swing = lo_pp / v(vdd)[0]
+echo "lo_swing = $&swing"
+set lo_vpp = "$&lo_pp"
+echo "lo_vpp_v = $lo_vpp"
+alterparam held = 1
+reset
+
 * unheld operating point
 op
-let on_level = v(lo_ip) + 0.75 * lo_vpp
-let off_level = v(lo_ip) - 0.25 * lo_vpp
+let on_level = v(lo_ip) + 0.75 * $lo_vpp
+let off_level = v(lo_ip) - 0.25 * $lo_vpp
 set on_value = "$&on_level"
 set off_value = "$&off_level"
 foreach port ip qp in qn

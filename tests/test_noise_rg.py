@@ -58,8 +58,12 @@ def ngspice(folder, deck):
     return after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
 
-def noise_run(folder, patch=None):
-    """The noise deck itself at tt on the schematic core, in one held state, with the patch applied to a copy of spice/."""
+def noise_run(folder, patch=None, lo_vpp=None):
+    """The noise deck itself at tt on the schematic core, in one held state, with the patch applied to a copy of spice/.
+
+    lo_vpp pins the held LO levels to another run's, because the 20 ns running pre-run that measures
+    the gate swing takes other time steps in another circuit and moves the swing by about 1e-5.
+    """
     shutil.copytree(ROOT / "spice", folder / "spice")
     if patch:
         applied = subprocess.run(["patch", "-p1", "-d", str(folder), "-i", str(patch)], capture_output=True, text=True)
@@ -69,7 +73,12 @@ def noise_run(folder, patch=None):
     loop = [index for index, line in enumerate(lines) if line.strip() == "foreach state ip qp in qn"]
     assert len(loop) == 1, "the noise deck's loop over the held states has changed"
     lines[loop[0]] = f"foreach state {STATE}"
-    (folder / "benches").mkdir()
+    if lo_vpp is not None:
+        swing = [index for index, line in enumerate(lines) if line.strip() == 'set lo_vpp = "$&lo_pp"']
+        assert len(swing) == 1, "the noise deck's held LO swing has changed"
+        lines[swing[0]] = f'set lo_vpp = "{lo_vpp}"'
+    # the deck includes the bench's lo driver and held levels beside it
+    shutil.copytree(ROOT / "benches", folder / "benches")
     (folder / "benches" / "noise.sp").write_text("\n".join([lines[0], *header(), *lines[1:]]) + "\n")
     seconds = ngspice(folder / "benches", "noise.sp")
     return folder / "benches", seconds
@@ -99,7 +108,9 @@ def test_noisy_gate_resistor_moves_only_the_rf_part(tmp_path):
     (tmp_path / "quiet").mkdir()
     (tmp_path / "noisy").mkdir()
     quiet_folder, quiet_seconds = noise_run(tmp_path / "quiet")
-    noisy_folder, noisy_seconds = noise_run(tmp_path / "noisy", patch)
+    held = re.search(r"^lo_vpp_v = (\S+)$", (quiet_folder / "noise.log").read_text(), re.MULTILINE)
+    assert held, "the noise deck printed no lo_vpp_v"
+    noisy_folder, noisy_seconds = noise_run(tmp_path / "noisy", patch, held.group(1))
     print(f"noise deck in state {STATE}: {quiet_seconds:.1f} CPU s as designed, {noisy_seconds:.1f} CPU s with the noisy R_g")
 
     quiet = ifmeasure.noise_parts(quiet_folder, (STATE,))[STATE]

@@ -136,6 +136,18 @@ Supply rejection read before the bias settled
 LO start as a step
    The first idle-LO bench switched the driver's phases on with a step at an eighth of a period. One phase is always partly on in a 25 % four-phase LO, so the step was 0.45 V, and on mismatch sample 1 the solver stopped there with "timestep too small". The phases now swell to their full level over about 1 ns before the start time, through a tanh envelope that is within 1e-5 of one from t = 0 in the benches that start the LO at once.
 
+Measures at fixed frequencies
+   The measures first read the RF at 2.44 GHz, the IF at 10 MHz, the spurs at 40, 50 and 60 MHz, the eight supply tones and every window as constants of their own. A chain run at 2.405 and 2.395 GHz therefore read 45.04 dB at tt from an RF input with no tone at 2.44 GHz, and its row was met. Each deck (chain, compression, noise, psrr) now writes its frf, flo, ripple period, tones and windows into a run file, and its own .meas lines take the same parameters. A measure fails when the file is missing, garbled or incomplete, when a window holds a broken number of periods of a tone that it reads or of the LO, and when v(source) is not a tone at frf. The run at 2.405 GHz now fails on its window (239.5 LO periods), and over a 200 ns window it reads 25.00 dB at tt. The model's block decks and their derivation still read 2.44 GHz and 10 MHz as constants, which is listed in ``signoff/pending``.
+
+Compression referred to rf_in
+   The compression figure divided the IF tone of each window by the tone at rf_in in that window, so the input match's own compression cancelled out of it. At the slow corner v(rf_in) sits 0.205 dB below half the EMF at -60 dBm and 0.582 dB below at -28 dBm. The figure is now the gain change against half the source EMF, read from v(source) in each window, and the rf_in-referred change is printed beside it. At slow it reads -1.21 dB against -0.83 dB, which misses the specification's 1 dB (listed in ``signoff/pending``). The bench also prints the least V_DS over V_DSAT of the LNA and of the four CG devices and the minimum of node x over the -28 dBm window. At slow the LNA reaches -0.5 mV and x falls to 0.160 V, so the LNA leaves saturation at the bottom of the swing of x, while the CG devices keep 0.26 V.
+
+CG headroom of one device
+   The chain's CG headroom read xmip alone. It is now the least of the four CG devices (xmqn is lowest, 0.293 V against 0.296 V at tt), and the rows cg_headroom and cg_headroom_fast_low hold it. At ff, 85 C, 1.08 V it reads 37.9 mV against 50 mV (chain run on the design of commit 0064836), which is listed in ``signoff/pending``.
+
+Held LO levels above the running ones
+   The held-LO benches (s11, noise, stability, startup) held the on level at 0.52 of vdd, while the running chain measures a gate swing of 0.462 of vdd at tt, 0.420 at slow and 0.421 at fast, so the held on level was 68 to 103 mV too high. Each of these decks now runs the bench's LO driver for 20 ns first, with the held sources open, takes the swing over the last 10 ns (it settles within 10 ns, 0.4625 over 10 to 20 ns and 20 to 40 ns alike at tt), prints it as lo_swing and holds that swing. The start-up bench takes the bias for that run from the end of a first ramp run, because a plain operating point at the full supply fails at the slow corner. In ``signoff sim`` runs before and after the change on the design of commit 0bc62e2, S11 moved from -20.84 to -21.52 dB at slow, the least phase margin at slow by less than 0.1 degree and the start-up times at slow and tt by less than 0.01 us. S11 at fast reads -15.02 dB.
+
 Sign-off CPU time
    The transient benches spend 86 % of their CPU time evaluating the device models (ngspice's load time), and their time step is set by the error control at the LO edges, with a third of all steps rejected. Runs of the first 60 ns of the chain at tt on the extracted core showed which options move the step count. A larger maximum step, more iterations per step (itl4), a looser abstol or vntol and a higher integration order left it unchanged. Each attempt that did move it was held to the rule that a figure moves by less than a tenth of its margin.
 
@@ -450,10 +462,16 @@ LNA source path too narrow
    The LNA source first left through two 1.2 um metal3 stubs and a 1 um metal4 track, which carry the whole stack current (3.8 mA at the fast corner). The stubs are now 2 um wide and the src track 3.6 um, over the vss rail.
 
 Chain CPU time on the extracted core
-   Magic extracts every finger as a device of its own, so the first drawing's extraction held 385 transistors and 505 wiring capacitors, against 13 transistors in the schematic of the core. The chain bench at tt took about 1270 CPU seconds on it, against 155 s on the schematic, and the three corners of the core's sign-off took 69.6 CPU minutes in all. ``make extract`` now reduces Magic's netlist with ``layout/reduce.py`` before anything simulates it: the parallel fingers of each device are merged back into the schematic's multi-finger device (summed width, junction areas and perimeters, ng the finger count, and the schematic's instance name and orientation), the 56 floating nets between resistor segments are removed by the star-mesh transform, capacitors between the same nets are summed, and those under 1 aF are dropped (0.01 fF in all). The same first drawing then simulated 40 ns of the chain in 49 CPU seconds against 42 s for the schematic and 80 s with the fingers merged but every capacitor kept. The reduced netlist passes the sign-off's pex check, which holds it to the schematic and to Magic's capacitance.
+   Magic extracts every finger as a device of its own, so the first drawing's extraction held 385 transistors and 505 wiring capacitors, against 13 transistors in the schematic of the core. The chain bench at tt took about 1270 CPU seconds on it, against 155 s on the schematic, and the three corners of the core's sign-off took 69.6 CPU minutes in all. ``make extract`` now reduces Magic's netlist with ``layout/reduce.py`` before anything simulates it: the parallel fingers of each device are merged back into the schematic's multi-finger device (summed width, junction areas and perimeters, ng the finger count, and the schematic's instance name and orientation), the 56 nets that only capacitors reach (the dummy segments of the resistors) are removed by the star-mesh transform, which shares their charge exactly, capacitors between the same nets are summed, and those under 1 aF are dropped. Every net that a transistor, resistor or subcircuit call reaches keeps its capacitors. The same first drawing then simulated 40 ns of the chain in 49 CPU seconds against 42 s for the schematic and 80 s with the fingers merged but every capacitor kept. ``make extract`` prints the capacitance kept against Magic's (1688.3 of 2175.5 fF on the present drawing) and the nets it removed.
 
 Fingers simulated one by one
-   Simulated finger by finger, the kit's model gives a device more gate capacitance at 2.44 GHz than the same device with ng fingers, although the two agree at the operating point (the LNA: 399 fF against 303 fF, with identical current and g_m). On the first drawing the chain at tt read 22.05 dB with the fingers one by one and 22.87 dB with them merged. The reduced netlist keeps each device as the schematic and the kit's multi-finger model describe it, so that the drawn core is judged on the same device model as the schematic it was designed on.
+   Simulated finger by finger, the kit's model gives a device more gate capacitance at 2.44 GHz than the same device with ng fingers, although the two agree at the operating point. The card sets the outer fringe parameter CFRW to 2e-16 / ng for the NMOS and 1e-16 / ng for the PMOS, and PSP applies it to each finger of width W/ng, so a device of ng fingers carries one finger's outer fringe while each single-finger instance carries a whole one. The kit's device subcircuit passes ng as the finger count and draws the PCell's source, gate and drain structure from it, so one instance with the PCell's ng is the form that the kit models. ``make fingers`` keeps the evidence: at 2.44 GHz, V_DS = 0.29 V and 4.59 mA the LNA device shows 312.7 fF at its gate as one instance of ng = 25 and 408.6 fF as 25 instances of 10 um with ng = 1, with the same V_GS and g_m (50.62 mS). On the first drawing the chain at tt read 22.05 dB with the fingers one by one and 22.87 dB with them merged, and a run of the present drawing with its fingers one by one read 19.68 dB at tt (commit 15065ca), 5.2 dB below the merged netlist. The reduced netlist keeps each device as the schematic and the kit's multi-finger model describe it.
+
+Nets that only transistors reach
+   The reduction first decided which nets were floating from the lines left after the transistors had been taken out, so a net that only transistors reach was taken as floating. These are s_ip, s_qp, s_in and s_qn between the switch quad and the CG quad, with 177.3, 177.0, 173.0 and 171.4 fF. The star-mesh transform removed them and spread their charge into couplings that do not exist (about 15.7 fF from if_ip to vss and 10.9 fF from x to vss), and the reduced netlist kept 1222 of Magic's 2175 fF. Every element but the capacitors and Magic's 1e15 ohm float resistors now reaches its nets, so every named net keeps its extracted total and 1688 fF are kept, the rest being the charge of the dummy resistor segments that the transform shares exactly. The chain then read 24.85 / 24.84 dB at tt and 23.96 / 24.01 dB at slow against 24.87 / 24.86 and 24.06 / 24.06 dB before (runs of the reduction alone, design of commit 0bc62e2).
+
+Layout allowance of the extracted devices
+   The kit's MOS subcircuits take pre_layout, 1 by default, which widens the overlap by 9 nm a side on the NMOS (8.85 nm on the PMOS) and lengthens the charge length by 20 nm (30 nm), to stand for the coupling of the gate to the contacts and the first metal inside a device. It changes no DC parameter, so V_GS and g_m stay the same, and the LNA device's gate capacitance grows from 214.2 to 312.7 fF. The netlist that Magic writes passes pre_layout=0 on every device. Magic's rules extract the first metal over and beside the gate fingers but no coupling of a contact, so pre_layout=0 leaves out most of what the allowance stands for (Magic gives the LNA gate 2.65 fF to x and 6.60 fF to src, wiring included), while pre_layout=1 counts at most those few femtofarads twice. The extracted devices should therefore carry pre_layout=1. The input network and the LO swing were tuned with pre_layout=0, and with pre_layout=1 alone the chain reads 20.36 dB at tt and 18.80 dB at slow, S11 -8.37 dB at slow and the switch off level 0.087 V at slow. Retuning only the input network (L_g = 9.5 nH, L_s = 0.6 nH, L_x = 4.1 nH, scratch runs on the design of commit 0064836) gave S11 of -21.8, -20.5 and -17.9 dB and a gain of 22.67, 21.29 and about 22 dB at tt, slow and fast, but the running gate swing fell from 0.46 to 0.39 of vdd at tt and from 0.42 to 0.35 at slow, because the switch gates carry the added overlap, and the off level at slow stayed at 0.088 V. The change waits for the LO coupling and the switch bias to be sized again, and the sign-off still simulates the extracted core with pre_layout=0. It is listed in ``signoff/pending``.
 
 Input match moved by the drawn core
    With the schematic's L_g = 9.5 nH and L_s = 0.6 nH the extracted core gave S11 = -8.0 dB at tt, over the limit, because the drawn gate, source and node x carry more capacitance than the estimates (23 to 51 fF against 15 fF). A held-state sweep of L_g, L_s and L_x on the extracted core chose L_g = 11.5 nH and L_s = 0.45 nH, and L_x stays at 4.6 nH. S11 is now -15.1 dB at the fast corner and the chain's gain at tt 24.7 dB.

@@ -1,4 +1,4 @@
-.subckt lo_driver vddlo vss lo_ip lo_qp lo_in lo_qn flo=2.43e9 duty=0.227 edge=40p q_width=0 q_skew=0 cap_w=8.8u cap_l=8.8u start=0
+.subckt lo_driver vddlo vss lo_ip lo_qp lo_in lo_qn flo=2.43e9 duty=0.227 edge=40p q_width=0 q_skew=0 cap_w=13u cap_l=13u start=0
 
 * 25 % phases from the soc's pulse generator
 * each phase is the product of two tanh edges of the lo phase, so the source has no breakpoints

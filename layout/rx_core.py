@@ -6,7 +6,7 @@ SIZE = {
     "lna": dict(w=250, ng=25),
     "cex": dict(side=8.16),
     "rg": dict(w=0.5, segment=44.53, segments=16),
-    "switch": dict(w=60, ng=12),        # half of each switch
+    "switch": dict(w=120, ng=24),       # half of each switch
     "rbias": dict(w=0.5, segment=44.6, segments=8),
     "cg": dict(w=320, ng=32),           # half of each cg device
     "rload": dict(w=2, l=114.3),

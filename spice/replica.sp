@@ -6,7 +6,7 @@ xrl2 l1 l2 vss rsil w=2u l=114.3u b=0
 xrl3 l2 l3 vss rsil w=2u l=114.3u b=0
 xrl4 l3 load vss rsil w=2u l=114.3u b=0
 xcg load vcga srep vss sg13_lv_nmos w=40u l=0.13u ng=4  $ 1/16 of one tia_cg device
-xsw srep vdd xrep vss sg13_lv_nmos w=15u l=0.13u ng=3   $ 2/16 of one mixer switch, its gate sits at vdd
+xsw srep vdd xrep vss sg13_lv_nmos w=15u l=0.13u ng=3   $ 1/16 of one mixer switch, its gate sits at vdd
 xlna xrep vgn vss vss sg13_lv_nmos w=15.625u l=0.13u ng=2   $ 1/16 of the lna
 
 * loop a reference drop
@@ -14,16 +14,16 @@ xrref vdd ref vss rsil w=2u l=3550u b=0                 $ 12.4 kohm at 20 uA, 3.
 xcref vdd ref cap_cmim w=40.8u l=40.8u                  $ 2.5 pF holds ref to vdd above 5 MHz, where the reference current ripples; more slows the start-up
 
 * loop b target
-* The target follows the lna's v_dsat, which rises from slow and cold to fast and hot.
-* 10 uA of reference current in the resistors gives a ptat part, and the divider
-* takes only 0.39 of the diode's v_gs, so the target does not fall at the fast corner.
-xrxb xtarget xd vss rsil w=0.5u l=4560u b=0             $ 64 kohm
-xrxc xtarget vss vss rsil w=0.5u l=2960u b=0            $ 41 kohm
-xdxt xd xd vss vss sg13_lv_nmos w=8u l=1u ng=2          $ 1 to 2 uA
+* 10 uA of reference current in xrxc gives a ptat target, which the diode clamps once it
+* conducts, so the target rises by only 60 mv from slow and cold to fast and hot. That keeps
+* the lna's room at the cold corners and leaves room for the cg devices at 85 c and 1.08 v.
+xrxb xtarget xd vss rsil w=0.5u l=3000u b=0             $ 42 kohm, sets how hard the diode clamps
+xrxc xtarget vss vss rsil w=0.5u l=2800u b=0            $ 39 kohm
+xdxt xd xd vss vss sg13_lv_nmos w=8u l=1u ng=2          $ under 1 uA when cold, about 4 uA at the fast corner
 
 * v_lo generator
 * Its 30 uA returns through the replica lna, so loop a's reference drop is set lower to match.
-xdio d0 d0 xrep vss sg13_lv_nmos w=40u l=0.13u ng=8     $ switch fingers at 30 uA, near x + v_th, 1.1 kohm
+xdio d0 d0 xrep vss sg13_lv_nmos w=50u l=0.13u ng=10    $ switch fingers at 30 uA, about 10 mv under the first cut's v_lo for the off level
 xrs0 d1 d0 vss rsil w=0.5u l=95u b=0                    $ 40 mv step
 xrs1 ilo d1 vss rsil w=0.5u l=190u b=0                  $ 80 mv step
 xss0 d0 lob0 d1 d1 sg13_lv_pmos w=40u l=0.13u ng=8      $ shorts its step while the pin is low

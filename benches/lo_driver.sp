@@ -36,7 +36,7 @@ xdin din bin vss vss sg13_lv_nmos w=32u l=0.26u ng=8
 xcqn dqn bqn vddlo vddlo sg13_lv_pmos w=64u l=0.26u ng=16
 xdqn dqn bqn vss vss sg13_lv_nmos w=32u l=0.26u ng=8
 
-* coupling, sized against the switch gate for about 0.48 v pp per volt of vddlo
+* coupling, sized against the doubled switch gates for about 0.5 v pp per volt of vddlo at tt
 xsip dip lo_ip cap_cmim w={cap_w} l={cap_l}
 xsqp dqp lo_qp cap_cmim w={cap_w} l={cap_l}
 xsin din lo_in cap_cmim w={cap_w} l={cap_l}

@@ -1,4 +1,4 @@
-.subckt lo_driver vddlo vss lo_ip lo_qp lo_in lo_qn flo=2.43e9 duty=0.227 edge=40p q_width=0 q_skew=0 cap_w=8.8u cap_l=8.8u start=0
+.subckt lo_driver vddlo vss lo_ip lo_qp lo_in lo_qn flo=2.43e9 duty=0.227 edge=40p q_width=0 q_skew=0 cap_w=13u cap_l=13u start=0
 
 * 25 % phases from the soc's pulse generator
 * each phase is the product of two tanh edges of the lo phase, so the source has no breakpoints
@@ -36,7 +36,7 @@ xdin din bin vss vss sg13_lv_nmos w=32u l=0.26u ng=8
 xcqn dqn bqn vddlo vddlo sg13_lv_pmos w=64u l=0.26u ng=16
 xdqn dqn bqn vss vss sg13_lv_nmos w=32u l=0.26u ng=8
 
-* coupling, sized against the switch gate for about 0.48 v pp per volt of vddlo
+* coupling, sized against the doubled switch gates for about 0.5 v pp per volt of vddlo at tt
 xsip dip lo_ip cap_cmim w={cap_w} l={cap_l}
 xsqp dqp lo_qp cap_cmim w={cap_w} l={cap_l}
 xsin din lo_in cap_cmim w={cap_w} l={cap_l}

@@ -10,7 +10,7 @@ NOMINAL = --at ripple_vpp=0 --at gain=1 --at lob1=0 --at lob0=0 --at vdd=1.2 --a
 .PHONY: all chain sim test signoff crossings fingers clean
 
 # crossing:vdd:temp, each run once with every parameter pinned, failures recorded too
-CROSSINGS = ss_cold_high:1.32:-20 ff_hot_low:1.08:85 tt_low:1.08:27 tt_high:1.32:27 ss_bcs:1.08:-20 ff_wcs:1.32:85
+CROSSINGS = ss_cold_high:1.32:-20 ff_hot_low:1.08:85 tt_hot_low:1.08:85 tt_low:1.08:27 tt_high:1.32:27 ss_bcs:1.08:-20 ff_wcs:1.32:85
 CROSSING_BENCHES = s11 stability startup
 CHAIN_PINS = --at ripple_vpp=0 --at gain=1 --at lob1=0 --at lob0=0
 

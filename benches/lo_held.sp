@@ -16,12 +16,13 @@ rheld_off3 off3 lo_off3 {held ? 1m : 1e12}
 
 .subckt lo_running vddlo vss lo_ip lo_qp lo_in lo_qn held=0
 
-* The bench's lo driver, connected while held is 0. A deck runs it for 20 ns
+* The bench's lo driver, connected through 1 ohm while held is 0 (1 mohm stalls the
+* solver at the coupling capacitor at the fast corner). A deck runs it for 20 ns
 * first and holds the swing that it measures at the gates, because the swing
-* falls from about 0.46 of vdd at tt to 0.42 at the slow and fast corners.
+* moves with the corner (0.50 of vdd at tt, 0.36 at slow, 0.47 at fast).
 xlo vddlo vss run_ip run_qp run_in run_qn lo_driver start={held ? 1 : 0}
-rrun_ip run_ip lo_ip {held ? 1e12 : 1m}
-rrun_qp run_qp lo_qp {held ? 1e12 : 1m}
-rrun_in run_in lo_in {held ? 1e12 : 1m}
-rrun_qn run_qn lo_qn {held ? 1e12 : 1m}
+rrun_ip run_ip lo_ip {held ? 1e12 : 1}
+rrun_qp run_qp lo_qp {held ? 1e12 : 1}
+rrun_in run_in lo_in {held ? 1e12 : 1}
+rrun_qn run_qn lo_qn {held ? 1e12 : 1}
 .ends

@@ -99,7 +99,7 @@ Operating conditions
 LO input
 ~~~~~~~~
 
-The LO phases enter at the switch gates, which are biased at v_lo inside the IP, so every phase must reach its gate through a series capacitor. The testbench's LO driver stands for the SoC's LO chain. It makes 25 % phases with 40 ps edges, buffers them with a first inverter of 32/16 um at l = 0.3 um and an output inverter of 64/32 um at l = 0.26 um on the 1.2 V rail, and couples each phase through a cap_cmim of 8.8 by 8.8 um. The LO chain that drives the IP must meet the following.
+The LO phases enter at the switch gates, which are biased at v_lo inside the IP, so every phase must reach its gate through a series capacitor. The testbench's LO driver stands for the SoC's LO chain. It makes 25 % phases with 40 ps edges, buffers them with a first inverter of 32/16 um at l = 0.3 um and an output inverter of 64/32 um at l = 0.26 um on the 1.2 V rail, and couples each phase through a cap_cmim of 13 by 13 um. The LO chain that drives the IP must meet the following.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +111,7 @@ The LO phases enter at the switch gates, which are biased at v_lo inside the IP,
    * - phases
      - 0, 90, 180 and 270 degrees, each pulse about 25 % of the period
    * - swing at the switch gate
-     - about 0.46 of the LO chain's supply (0.56 V pp at 1.2 V)
+     - about 0.50 of the LO chain's supply at tt (0.60 V pp at 1.2 V)
    * - width of the Q pulses less that of the I pulses
      - at most 1.5 ps (3 sigma)
    * - skew of the Q pulses against the I pulses
@@ -119,7 +119,7 @@ The LO phases enter at the switch gates, which are biased at v_lo inside the IP,
 
 Each picosecond of extra Q pulse width moves the I/Q gain by -0.10 dB and the I/Q phase by 0.13 degree, and each picosecond of Q delay moves the phase by 0.48 degree. These sensitivities come from two chain runs at tt on the extracted core of commit d29f20b, as recorded in the design notes under "LO driver". The width and skew budget takes about a third of each I/Q limit and leaves the rest to the core's own mismatch.
 
-The swing at the gate depends on the LO chain's supply and on the process. In the chain runs of the sign-off run of commit 6b90bf9 the testbench's driver gave 0.56 V pp at the typical corner, 0.45 V pp at the slow corner (1.08 V) and 0.56 V pp at the fast corner (1.32 V), taken from the highest and lowest level of lo_ip over the measurement window, so the ratio of 0.46 in the requirement is that of the typical corner, and the slow and fast corners gave about 0.42. The peak gate voltage must stay at or below 1.5 V (see `Electrical characteristics`_), so a larger swing than the requirement must not be used.
+The swing at the gate depends on the LO chain's supply and on the process. In ``signoff sim`` chain runs without mismatch on the design of commit 817035e the testbench's driver gave 0.60 V pp at the typical corner, 0.39 V pp at the slow corner (1.08 V) and 0.61 V pp at the fast corner (1.32 V), taken from the highest and lowest level of lo_ip over the measurement window, so the ratio of 0.50 in the requirement is that of the typical corner, and the slow and fast corners gave 0.36 and 0.47. The width and skew sensitivities above were measured before the switches were doubled and were not measured again. The peak gate voltage must stay at or below 1.5 V (see `Electrical characteristics`_), so a larger swing than the requirement must not be used.
 
 Sources of the figures
 ----------------------

@@ -111,5 +111,63 @@ The first cut was read again, netlist by netlist and bench by bench, and single 
      - rows gate_rating_bulk and gate_rating_source
    * - Magic extracts every finger as its own transistor, so a chain run on the extracted core costs about 1270 CPU seconds against 155 s on the schematic
      - serious
-     - the extraction reduced by merging parallel fingers back into the schematic's multi-finger devices, floating nets removed by the star-mesh transform and parallel capacitors summed, all of Magic's wiring capacitance kept
+     - the extraction reduced by merging parallel fingers back into the schematic's multi-finger devices, nets that only capacitors reach removed by the star-mesh transform, which shares their charge exactly, parallel capacitors summed, and every other net kept at its extracted capacitance (the first reduction also removed nets that only transistors reach; see the review of the drawn core below)
      - tests of the reduction, and the pex check of both configurations
+
+Review of the drawn core
+------------------------
+
+The drawn core was reviewed again from its netlists, benches and waveforms, with benches run again on the extracted core. The findings below changed what the sign-off reports, and each has its test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - the compression row divides the IF by v(rf_in), so the input match's own compression (0.38 dB at slow) cancels out, and the slow corner reads -0.83 dB where the change against the source is -1.21 dB
+     - serious
+     - gain change referred to half the source EMF, the rf_in-referred change and the least V_DS over V_DSAT of the LNA and CG devices and the minimum of x printed beside it; the linearity lost at node x recovered by switches of twice the width with a 13 um LO coupling capacitor
+     - row compression at every corner, tests of the compression measure, the compression bench at the crossings (design notes, "Compression lost at node x")
+   * - the reduction takes nets that only transistors reach (s_ip, s_qp, s_in, s_qn, 171 to 177 fF each) as floating and spreads their charge into couplings that do not exist, so the reduced core keeps 1222 of 2175 fF
+     - serious
+     - every element but the capacitors and Magic's float resistors reaches its nets, and ``make extract`` prints the capacitance kept and the nets removed
+     - tests of the reduction (a net that only transistors reach, exact charge sharing, each net's total before and after)
+   * - a core simulated finger by finger reads 5.2 dB less gain than with its fingers merged, so the form of the extracted devices decides the row
+     - minor
+     - the evidence kept as a deck of the project's own: the kit's CFRW is per finger of a multi-finger device, so one instance with the PCell's ng is what the kit models
+     - ``make fingers`` (312.7 fF against 408.6 fF at the LNA gate)
+   * - the extracted devices carry pre_layout=0 as Magic writes them, which drops the kit's allowance for the gate's coupling to the contacts, which Magic does not extract (98.5 fF of 312.7 fF at the LNA gate)
+     - serious
+     - extracted devices to carry pre_layout=1; this needs the input network, the LO coupling and the switch bias sized again, and is not done yet
+     - listed in ``signoff/pending`` with the figures of a retune attempt
+   * - a chain run at 2.405 and 2.395 GHz reads 45.04 dB and its row is met, because the measures read the RF, the IF, the spurs, the supply tones and the windows as constants
+     - serious
+     - each deck writes its frequencies and windows into a run file, and its measure fails on a missing or garbled file, on broken periods of a tone or of the LO, and on a source that is not at frf
+     - tests of the measures at another channel, with a wrong run file and with broken windows
+   * - the noisy R_g case of the noise estimate was only tested on made-up tables
+     - minor
+     - the noise deck itself is run in a held state with a hot resistor in series with R_g, and the IF part holds within 1e-6 while the RF part grows by the amount computed from R_g's impedance at the gate
+     - tests/test_noise_rg.py
+   * - the switch off level misses 0.1 V at tt and ff, 85 C, 1.08 V, at ss, -20 C, 1.08 V with bcs passives and at tt with lob1:0 = 11
+     - minor
+     - stack x lifted over the replica's by the wider switches, v_lo lowered by a wider replica diode, gate swing raised by the coupling capacitor
+     - row switch_off_level, ``make crossings`` (the tt, 85 C, 1.08 V crossing added)
+   * - the LNA keeps 45 mV at ss, -20 C, 1.08 V with bcs passives, and the CG devices 38 mV (27.5 mV with the ripple on) at ff, 85 C, 1.08 V, which no row holds
+     - minor
+     - loop B's target clamped by its diode at hot, so it rises 68 mV instead of 95 mV from slow to fast
+     - rows cg_headroom at every corner and cg_headroom_fast_low at ff, 85 C, 1.08 V (least of the four CG devices), lna_headroom rows, ``make crossings``
+   * - bias_settled is held only without the ripple, which moves the bias by up to 1.34 mV across the window
+     - minor
+     - the same limit held on the ripple runs
+     - row bias_settled_ripple
+   * - the held-LO benches hold the on level at 0.52 of vdd, 68 to 103 mV over the running chain's
+     - minor
+     - each held-LO deck runs the bench's LO driver for 20 ns first and holds the swing that it measures at the gates
+     - s11, noise, stability and startup benches, which print lo_swing
+   * - I/Q gain mismatch at the slow corner reads -0.86 to +0.66 dB at 3 sigma with the ripple on, where the locked limits now sample it
+     - serious
+     - not mended yet: the LO driver carries about half of it and the core the rest, whose devices are not yet found
+     - row iq_gain_mismatch at tt and slow, listed in ``signoff/pending``

@@ -74,17 +74,17 @@ The crossings of the ranges that the corners leave out were run once by `make cr
 
 ## LO input
 
-The IP takes its four LO phases at the switch gates and biases them at v_lo inside, so each phase must reach its gate through a series capacitor. The testbench's LO driver stands for the SoC's LO chain: 25 % phases with 40 ps edges, a first inverter of 32/16 um at l = 0.3 um and an output inverter of 64/32 um at l = 0.26 um on the 1.2 V rail, and a cap_cmim of 8.8 by 8.8 um in series with each gate. The chain that drives the IP must meet the following.
+The IP takes its four LO phases at the switch gates and biases them at v_lo inside, so each phase must reach its gate through a series capacitor. The testbench's LO driver stands for the SoC's LO chain: 25 % phases with 40 ps edges, a first inverter of 32/16 um at l = 0.3 um and an output inverter of 64/32 um at l = 0.26 um on the 1.2 V rail, and a cap_cmim of 13 by 13 um in series with each gate. The chain that drives the IP must meet the following.
 
 | Parameter | Requirement |
 |---|---|
 | frequency | 2.40 to 2.48 GHz (2.43 GHz in the benches) |
 | phases | 0, 90, 180 and 270 degrees, each pulse about 25 % of the period |
-| swing at the switch gate | about 0.46 of the LO chain's supply (0.56 V pp at 1.2 V) |
+| swing at the switch gate | about 0.50 of the LO chain's supply at tt (0.60 V pp at 1.2 V) |
 | width of the Q pulses less that of the I pulses | at most 1.5 ps (3 sigma) |
 | skew of the Q pulses against the I pulses | at most 2 ps (3 sigma) |
 
-Each picosecond of extra Q width moves the I/Q gain by -0.10 dB and the phase by 0.13 degree, and each picosecond of Q delay moves the phase by 0.48 degree (chain runs at tt on the extracted core, design of commit d29f20b, in the design notes under "LO driver"). The budget takes about a third of each I/Q row's limit.
+Each picosecond of extra Q width moves the I/Q gain by -0.10 dB and the phase by 0.13 degree, and each picosecond of Q delay moves the phase by 0.48 degree (chain runs at tt on the extracted core, design of commit d29f20b, in the design notes under "LO driver"). The budget takes about a third of each I/Q row's limit. These sensitivities were not measured again after the switches were doubled and the coupling capacitor widened. The testbench's driver gives 0.60 V pp at tt, 0.39 V pp at the slow corner (1.08 V) and 0.61 V pp at the fast corner (1.32 V) at the gate (``signoff sim`` chain runs without mismatch on the design of commit 817035e). The I/Q gain mismatch at the slow corner misses its row, and the LO requirement for that corner is not yet restated (see ``signoff/pending``).
 
 ## Sign-off
 

@@ -124,7 +124,7 @@ The swing at the gate depends on the LO chain's supply and on the process. In ``
 Sources of the figures
 ----------------------
 
-Every transistor figure in this datasheet comes from the sign-off run of commit 6b90bf9, extracted core, unless another run is named. In that run the stacked core (LNA, switches and TIAs) is the drawn layout, extracted by Magic and reduced by ``make extract``, while the inductors, the reference, the replica and its two loops are simulated as schematics. The circuits are the same as at commit d29f20b. The sign-off's own table labels these rows "met on the schematic", although the netlist of every run holds the extracted core. The figures of the real-number model are given apart, under `Real-number model`_, with the runs that made them.
+Every transistor figure in this datasheet comes from the sign-off run of commit 6b90bf9, extracted core, unless another run is named. That design had switches of 120 um, an 8.8 um LO coupling capacitor and the earlier loop B target, and its reduced netlist left out the capacitance of the nets between the switches and the CG devices. The README gives the figures of the present design from its own sign-off run, and these tables are still to be brought to it. In that run the stacked core (LNA, switches and TIAs) is the drawn layout, extracted by Magic and reduced by ``make extract``, while the inductors, the reference, the replica and its two loops are simulated as schematics. The circuits are the same as at commit d29f20b. The sign-off's own table labels these rows "met on the schematic", although the netlist of every run holds the extracted core. The figures of the real-number model are given apart, under `Real-number model`_, with the runs that made them.
 
 The three corners are these:
 

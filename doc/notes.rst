@@ -36,6 +36,12 @@ Switch gates over the rating at slow, cold and high supply
 No room for the LNA at the fast corner
    Loop B's target was an NMOS diode at 5 uA on 0.1 V of rsil, so it fell with V_th from 0.33 V at the slow corner to 0.23 V at the fast one, while the LNA's V_DSAT rose. While running, the LNA's V_DS less V_DSAT dipped to -19 mV at the fast corner. The target is now a PTAT part (10 uA of reference current in rsil) plus 0.39 of a diode's V_GS taken by a divider, 0.25, 0.29 and 0.33 V at slow, typical and fast. The CG devices are 640 um wide (480 before), which frees about 15 mV for the CG devices at ff, 85 C and 1.08 V, where the stack has the least room. The least margin of the LNA is now 66 mV (slow process, 1.32 V, -20 C, lob1:0 = 11), and the CG devices keep 34 mV at ff, 85 C, 1.08 V at -60 dBm.
 
+Compression lost at node x at the slow corner
+   Referred to the source, the gain at -28 dBm fell 1.21 dB at the slow corner. At -28 dBm the LNA's RF current is about half of its 2.3 mA bias at slow, so the input impedance of the switches and CG devices at x rises, and x swings 2.14 dB more than the input, up to 44 mV. The extra swing diverts current into the shunts at x and, through C_gd, pulls the input match off by 0.38 dB. The LNA's own current stays linear (its source current moves 0.05 dB against the source), and neither 45 mV more room at x nor 12 % more stack current moved the figure by more than 0.03 dB. The switches are now 240 um (ng = 48), twice the first width, and the LO coupling capacitor 13 um instead of 8.8 um to keep the gate swing. With switches of 1.5 times the width and the old capacitor the gate swing fell and the figure reached only -0.89 dB. The source-referred change at slow is now -0.686 dB (tt -0.158 dB, fast -0.362 dB, ``signoff sim`` of the compression bench on commit 817035e). The crossings read -0.50 dB at ss, -20 C, 1.08 V with bcs passives and -0.55 dB at tt, 1.08 V on the circuit before the reduction fix. The gain fell by about 0.7 dB at tt and slow, S11 by 1.0 to 1.4 dB at every corner, and the power at ff rose by 0.14 mW.
+
+Room at the low-supply crossings
+   The switch off level missed 0.1 V at ff and tt, 85 C, 1.08 V, at ss, -20 C, 1.08 V with bcs passives and at tt with lob1:0 = 11, the LNA kept 45 mV at ss, -20 C, 1.08 V with bcs passives, and the CG devices 38 mV at ff, 85 C, 1.08 V (27.5 mV with the ripple on). v_lo follows the replica's x + V_th while the gate swing follows the supply, and loop B's target rose 95 mV from slow to fast, which starved the CG devices in their off phase when hot. The wider switches now drop about 35 mV less than the replica's switch, which lifts the stack's x over the replica's, the v_lo diode is 50 um instead of 40 um (about 10 mV lower), and the target divider (42 and 39 kohm) lets the target diode clamp when hot, so the target rises 68 mV from slow to fast. The off level now reads 0.117 V at ff, 85 C, 1.08 V and 0.105 V at ss, -20 C, 1.08 V with bcs passives, and 0.0999 V at tt, 85 C, 1.08 V, a miss that is listed. The LNA keeps 64 mV and the CG devices 67 mV at those crossings. The gate peak at ss, -20 C, 1.32 V with lob1:0 = 11 rose from 1.447 V to 1.477 V, which leaves 23 mV of the 1.5 V rating, because the off level and the gate peak trade against each other through the coupling capacitor.
+
 Bias
 ----
 
@@ -289,7 +295,57 @@ Crossings
 
 The gain is the least of I and Q, and start is the slowest of the three ramps and the zero-current start. The low-gain setting halves R_L by design, so its 18.11 dB is not held to the 20 dB of the full-gain rows.
 
-Three crossings miss the switch_off_level row, which holds the off level of the switch gates at least 0.1 V below x + V_th at every corner. The swing at the gate follows the LO buffers' supply, while v_lo follows x + V_th, so at 1.08 V the off level sits only about 0.1 V under v_lo, and each lob step raises v_lo by about 35 mV. The plan sets the 0.1 V at ff, 1.32 V, 85 C, where the sign-off run reads 0.136 V at the fast corner and the crossing with wcs passives 0.192 V. The off switches still leave the I/Q figures within 0.05 dB and 0.25 degree at these crossings. At ss, -20 C, 1.08 V with bcs passives the LNA keeps 45 mV of V_DS over V_DSAT against the 50 mV that the lna_headroom rows ask. Both misses are listed in ``signoff/pending``. They were not mended, because a lower v_lo or target trades against the gate rating and the room at the other corners, and every row would need to be run again.
+On that design three crossings missed the switch_off_level row, which holds the off level of the switch gates at least 0.1 V below x + V_th at every corner. The swing at the gate follows the LO buffers' supply, while v_lo follows x + V_th, so at 1.08 V the off level sits only about 0.1 V under v_lo, and each lob step raises v_lo by about 35 mV. The plan sets the 0.1 V at ff, 1.32 V, 85 C, where the sign-off run reads 0.136 V at the fast corner and the crossing with wcs passives 0.192 V. The off switches still leave the I/Q figures within 0.05 dB and 0.25 degree at these crossings. At ss, -20 C, 1.08 V with bcs passives the LNA keeps 45 mV of V_DS over V_DSAT against the 50 mV that the lna_headroom rows ask. They were mended on the design of commit 817035e (see "Room at the low-supply crossings" under Signal path).
+
+On the design of commit 817035e the crossings were run again one by one with the commands of ``make crossings``, not as the target itself. The ss, -20 C, 1.32 V, the tt, 1.08 V and 1.32 V and the ff, 85 C, 1.32 V crossings ran on that circuit before the reduction kept the charge of the nets that only transistors reach, and every row held there (least LNA room 79 mV, least off level 0.156 V, highest gate peak 1.405 V, S11 at most -15.9 dB, phase margin at least 87.9 degrees, start-up at most 0.95 us). The crossings below ran on commit 817035e itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain
+     - I/Q
+     - LNA room
+     - CG room
+     - Off level
+     - Gate peak
+   * - ff, 85 C, 1.08 V, bcs
+     - 23.19 dB
+     - -0.026 dB, 0.03 deg
+     - 59 mV
+     - 67 mV
+     - 0.117 V
+     - 1.020 V
+   * - tt, 85 C, 1.08 V
+     - 22.33 dB
+     - -0.042 dB, -0.08 deg
+     - 61 mV
+     - 105 mV
+     - 0.0999 V (missed)
+     - 0.981 V
+   * - ss, -20 C, 1.08 V, bcs
+     - 21.48 dB
+     - -0.061 dB, -0.28 deg
+     - 64 mV
+     - 345 mV
+     - 0.105 V
+     - 1.068 V
+   * - tt, lob1:0 = 11, gain = 1
+     - 22.71 dB
+     - -0.007 dB, -0.13 deg
+     - 111 mV
+     - 331 mV
+     - 0.125 V
+     - 1.331 V
+   * - tt, lob1:0 = 11, gain = 0
+     - 17.59 dB (low gain)
+     - -0.003 dB, -0.15 deg
+     - 117 mV
+     - 477 mV
+     - 0.132 V
+     - 1.331 V
+
+The tt, 85 C, 1.08 V crossing was added to ``make crossings`` after a chain run there read an off level of 0.062 V on the design before the switches were doubled. It now misses by 0.1 mV and is held by the row switch_off_level_hot_low, which is listed in ``signoff/pending``. The S11, stability and start-up benches of ``make crossings`` were not run again on commit 817035e.
 
 Drawn core
 ----------

@@ -103,7 +103,8 @@ Other targets:
 |---|---|
 | `make sim BENCH=psrr CORNER=slow` | one bench at one corner |
 | `make layout` | draws the core into `build/rx_core.gds` |
-| `make extract` | draws and extracts the core, and merges the fingers back into the schematic's devices (`build/rx_core.reduced.spice`) |
+| `make extract` | draws and extracts the core, merges the fingers back into the schematic's devices (`build/rx_core.reduced.spice`), and prints the capacitance kept against Magic's |
+| `make fingers` | the LNA device's gate capacitance with its fingers merged and one by one, once, outside CI |
 | `make signoff` | every configuration in `signoff/`, as CI runs it |
 | `make crossings` | the crossings of the ranges that the corners leave out, once, outside CI (figures in the design notes under "Crossings") |
 | `make plots` | installs matplotlib and draws the datasheet's plots from the sign-off run in `build/signoff/rx` |

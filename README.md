@@ -29,48 +29,54 @@ The LNA is an inductively degenerated common-source stage matched to 50 ohm. Its
 
 ## Results
 
-Every figure below comes from the sign-off run of commit d29f20b (`.ci/run` in a clean clone with an empty HOME, 2026-12-23, 8 cores). In every run the core (lna, mixer_iq and tia_cg) is the drawn layout, extracted by Magic and reduced by `make extract`, and the inductors, the bias, the replica and the loops are their schematics. The sign-off's own table calls the rows "met on the schematic", although the netlist that each run simulated holds the extracted core. The model's figures are from `signoff sim signoff/rx.toml model` at commit 884e122, at each corner, on the same extracted core. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
+Every figure below comes from the sign-off run of commit 29ba1cf (`.ci/run` in a clean clone with an empty HOME, 2026-12-23, 8 cores). In every run the core (lna, mixer_iq and tia_cg) is the drawn layout, extracted by Magic and reduced by `make extract`, and the inductors, the bias, the replica and the loops are their schematics. The extracted devices carry pre_layout=0 as Magic writes them, which leaves out the kit's allowance for the gate's coupling to the contacts; that is an open item (see `signoff/pending`). The sign-off's own table calls the rows "met on the schematic", although the netlist that each run simulated holds the extracted core. The model's figures come from the same run, at each corner, on the same extracted core. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
 
 | Row | Limit | Typical | Worst (corner) | Status |
 |---|---|---|---|---|
-| chain_tt, conversion gain at tt | ≥ 20 dB | 24.86 dB | | met |
-| chain_ripple, gain with 20 mV pp, 50 MHz ripple | ≥ 20 dB | 24.87 dB | 24.07 dB (slow) | met |
-| cg_i, cg_q | ≥ 20 dB | 24.86, 24.86 dB | 24.06, 24.06 dB (slow) | met |
-| iq_gain | ±0.5 dB | 0.005 dB | -0.017 dB (fast) | met |
-| iq_phase | ±3 deg | -0.09 deg | -0.30 deg (fast) | met |
-| iq_gain_mismatch, 3 sigma of 10 samples at tt | ±0.5 dB | | 0.130 dB | met, 0.37 dB margin |
-| iq_phase_mismatch, 3 sigma of 10 samples at tt | ±3 deg | | 1.02 deg | met, 1.98 deg margin |
-| ripple_iq_gain, ripple_iq_phase | ±0.5 dB, ±3 deg | 0.009 dB, -0.03 deg | -0.019 dB (slow), -0.23 deg (fast) | met |
-| ripple_spur | ≤ -20 dBc | -53.0 dBc | -49.4 dBc (fast) | met |
-| ripple_spur_mismatch, 8 samples at tt and slow | ≤ -20 dBc | | -42.9 dBc (slow, sample 7) | met, 22.9 dB margin |
-| s11, worst from 2.40 to 2.48 GHz | ≤ -9 dB | -17.2 dB | -14.7 dB (fast) | met |
-| nf, DSB noise figure (an estimate from .noise) | ≤ 12 dB | 4.1 dB | 5.0 dB (fast) | met |
-| nf_stretch | ≤ 9 dB | 4.1 dB | 5.0 dB (fast) | met (stretch) |
-| compression, gain change at -28 dBm | ±1 dB | -0.31 dB | -0.83 dB (slow) | met |
-| psrr, worst from 1 to 20 MHz | ≥ 35 dB | 54.4 dB | 52.4 dB (fast) | met |
-| psrr_mismatch, 8 samples at tt and slow | ≥ 35 dB | | 43.4 dB (slow, sample 5) | met, 8.4 dB margin |
-| power at 1.2 V, 27 C | ≤ 5.8 mW | 4.10 mW | 4.90 mW (ff) | met |
-| startup, ramps of 10 ns, 1 us and 100 us, and from zero current | ≤ 2 us | 0.73 us | 1.32 us (slow) | met |
-| stability, least phase margin of the bias loops | ≥ 45 deg | 89.7 deg | 86.9 deg (slow) | met |
-| model_gain, model against transistors | ≤ 1 dB | 0.19 dB | 0.29 dB (fast) | met |
-| iip3_stretch, model IIP3 | ≥ -18 dBm | -7.7 dBm | -16.8 dBm (slow) | met (stretch) |
+| chain_tt, conversion gain at tt | ≥ 20 dB | 24.13 dB | | met |
+| chain_ripple, gain with 20 mV pp, 50 MHz ripple | ≥ 20 dB | 24.16 dB | 23.34 dB (slow) | met |
+| cg_i, cg_q | ≥ 20 dB | 24.13, 24.14 dB | 23.32, 23.33 dB (slow) | met |
+| iq_gain | ±0.5 dB | -0.004 dB | -0.024 dB (fast) | met |
+| iq_phase | ±3 deg | -0.001 deg | -0.07 deg (fast) | met |
+| iq_gain_mismatch, 3 sigma of 10 samples at tt and slow with the ripple on | ±0.5 dB | -0.158 to 0.207 dB | -0.583 to 0.626 dB (slow) | missed at slow, listed |
+| iq_phase_mismatch, 3 sigma of 10 samples at tt and slow with the ripple on | ±3 deg | -0.63 to 0.61 deg | -0.76 to 1.39 deg (slow) | met, 1.61 deg margin |
+| ripple_iq_gain, ripple_iq_phase | ±0.5 dB, ±3 deg | 0.006 dB, -0.005 deg | -0.027 dB (slow), -0.031 deg (fast) | met |
+| ripple_spur | ≤ -20 dBc | -55.2 dBc | -48.5 dBc (slow) | met |
+| ripple_spur_mismatch, 10 samples at tt and slow | ≤ -20 dBc | | -41.1 dBc (slow, sample 9) | met, 21.1 dB margin |
+| s11, worst from 2.40 to 2.48 GHz | ≤ -9 dB | -16.1 dB | -13.9 dB (fast) | met |
+| nf, DSB noise figure (an estimate from .noise) | ≤ 12 dB | 4.2 dB | 5.1 dB (fast) | met |
+| nf_stretch | ≤ 9 dB | 4.2 dB | 5.1 dB (fast) | met (stretch) |
+| compression, gain change at -28 dBm against the source | ±1 dB | -0.16 dB | -0.69 dB (slow) | met, 0.31 dB margin |
+| psrr, worst from 1 to 20 MHz | ≥ 35 dB | 65.4 dB | 53.5 dB (slow) | met |
+| psrr_mismatch, 8 samples at tt and slow | ≥ 35 dB | | 41.7 dB (slow, sample 6) | met, 6.7 dB margin |
+| power at 1.2 V, 27 C | ≤ 5.8 mW | 4.21 mW | 5.04 mW (ff) | met |
+| startup, ramps of 10 ns, 1 us and 100 us, and from zero current | ≤ 2 us | 0.74 us | 1.32 us (slow) | met |
+| stability, least phase margin of the bias loops | ≥ 45 deg | 89.5 deg | 86.6 deg (slow) | met |
+| model_gain, model against transistors | ≤ 1 dB | 0.06 dB | 0.20 dB (fast) | met |
+| iip3_stretch, model IIP3 | ≥ -18 dBm | -6.4 dBm | -15.6 dBm (slow) | met (stretch) |
+
+The compression figure is the gain change referred to half the source EMF, as the specification gives the input as a level. Referred to v(rf_in) it reads -0.53 dB at slow, because the input match itself compresses.
 
 The project adds rows of its own for the cases that a review found. They are judged in the same run.
 
 | Row | Limit | Worst (where) |
 |---|---|---|
-| gate_rating_bulk, gate_rating_source, switch peak gate-bulk and gate-source voltage, first pulse after an idle LO included | ≤ 1.5 V | 1.447 V and 1.184 V (ss, -20 C, 1.32 V, lob1:0 = 11) |
-| gate_peak, the same at every corner | ≤ 1.5 V | 1.244 V (tt) |
-| switch_off_level, off level below x + V_th while running | ≥ 0.1 V | 0.117 V (slow) |
-| lna_headroom, least LNA V_DS over V_DSAT while running | ≥ 50 mV | 62 mV (slow) |
-| lna_headroom_slow_high, at ss, -20 C, 1.32 V, lob1:0 = 11 | ≥ 50 mV | 110 mV |
-| lna_headroom_fast_low, at ff, 85 C, 1.08 V | ≥ 50 mV | 58 mV |
-| bias_settled, drift of v_lo and v_cg across the chain's window | ≤ 2 mV | 0.25 mV (fast) |
-| model_iq_gain, model_iq_phase, the model's I/Q errors | ±0.5 dB, ±3 deg | -0.031 dB (tt), -0.18 deg (fast) |
+| gate_rating_bulk, gate_rating_source, switch peak gate-bulk and gate-source voltage, first pulse after an idle LO included | ≤ 1.5 V | 1.477 V and 1.208 V (ss, -20 C, 1.32 V, lob1:0 = 11) |
+| gate_peak, the same at every corner | ≤ 1.5 V | 1.237 V (tt) |
+| switch_off_level, off level below x + V_th while running | ≥ 0.1 V | 0.140 V (slow) |
+| switch_off_level_hot_low, the same at tt, 85 C, 1.08 V | ≥ 0.1 V | 0.0999 V, missed, listed |
+| lna_headroom, least LNA V_DS over V_DSAT while running | ≥ 50 mV | 77 mV (slow) |
+| lna_headroom_slow_high, at ss, -20 C, 1.32 V, lob1:0 = 11 | ≥ 50 mV | 108 mV |
+| lna_headroom_fast_low, at ff, 85 C, 1.08 V | ≥ 50 mV | 59 mV |
+| cg_headroom, least V_DS over V_DSAT of the four CG devices while running | ≥ 50 mV | 269 mV (fast) |
+| cg_headroom_fast_low, at ff, 85 C, 1.08 V | ≥ 50 mV | 67 mV |
+| bias_settled, drift of v_lo and v_cg across the chain's window | ≤ 2 mV | 0.35 mV (slow) |
+| bias_settled_ripple, the same with the 20 mV ripple on | ≤ 2 mV | 1.14 mV (tt) |
+| model_iq_gain, model_iq_phase, the model's I/Q errors | ±0.5 dB, ±3 deg | 0.022 dB, 0.079 deg (fast) |
 
-The drawn core is signed off on its own by `signoff/rx_core.toml` in the same run, with the verdict SIGNOFF PASS: KLayout DRC clean, LVS matched, the extraction check passed, core_chain at 24.06 dB (slow), and the planted layout fault (two switches of the quad swapped between I and Q) caught by LVS. It measures 304.6 by 265.5 um (80,879 um²). The planted circuit faults are the reference's start-up device removed, caught by the startup row, and the Q switches wired to the wrong LO phases in the schematic and the drawn core alike, which the model's mixer run carries into the row model_iq_phase (89.5 deg at tt in a run of the patched copy).
+In that run the rx configuration ended in SIGNOFF OPEN, with iq_gain_mismatch and switch_off_level_hot_low as its only failures, both listed in `signoff/pending`, and both planted circuit faults caught. The drawn core is signed off on its own by `signoff/rx_core.toml` in the same run: KLayout DRC clean, LVS matched, the extraction check passed, core_chain at 24.13, 23.32 and 24.87 dB at tt, slow and fast, and the planted layout fault (two switches of the quad swapped between I and Q) caught by LVS. It measures 304.6 by 265.5 um (80,879 um²). The planted circuit faults are the reference's start-up device removed, caught by the startup row, and the Q switches wired to the wrong LO phases in the schematic and the drawn core alike, which the model's mixer run carries into the row model_iq_phase.
 
-The crossings of the ranges that the corners leave out were run once by `make crossings`, outside CI. There the switch off level misses its 0.1 V at ff, 85 C, 1.08 V (0.066 V), at ss, -20 C, 1.08 V with bcs passives (0.075 V) and at tt with lob1:0 = 11 (0.084 V), and the LNA keeps 45 mV of room at ss, -20 C, 1.08 V with bcs passives. At tt with lob1:0 = 11 and gain high the off level is 0.077 V. These are open items, with their figures in the design notes under "Crossings".
+The crossings of the ranges that the corners leave out are run by `make crossings`, outside CI. On this design they were run one by one with its commands rather than as the target (figures in the design notes under "Crossings"), and only the off level at tt, 85 C, 1.08 V misses, now held by its own row.
 
 ## LO input
 
@@ -125,17 +131,15 @@ The time of each run is the time between its deck and its last output in the sig
 
 | Bench | Runs | Each | In all |
 |---|---|---|---|
-| chain, 150 ns with the LO running | 34 | 197 to 285 s | 127 min |
-| psrr, 300 ns with the LO idle, then 1.1 us running | 19 | 1320 to 1789 s | 489 min |
-| compression, 300 ns | 3 | 384 to 468 s | 22 min |
-| power, 50 ns | 3 | 70 to 81 s | 4 min |
-| startup | 9 | 10 to 16 s | 2 min |
-| noise | 3 | 7 to 41 s | 1 min |
-| s11, stability | 6 | 1 to 5 s | under 1 min |
-| core_chain, in `signoff/rx_core.toml` | 3 | 157 to 203 s | 9 min |
-| model, block runs, one chain and Icarus (from `signoff sim` at commit 884e122, not the sign-off run) | 3 | 442 to 492 s | 24 min |
+| chain, 150 ns with the LO running | 29 | 116 to 254 s | 82 min |
+| psrr, 300 ns with the LO idle, then 1.1 us running | 19 | 1088 to 1489 s | 374 min |
+| compression, 300 ns | 3 | 266 to 309 s | 15 min |
+| power, 50 ns | 3 | 50 to 62 s | 3 min |
+| startup, with a 20 ns running pre-run for the held LO level | 9 | 35 to 50 s | 6 min |
+| noise, with the pre-run | 3 | 39 to 74 s | 3 min |
+| s11, stability, with the pre-run | 6 | 28 to 56 s | 4 min |
 
-The whole `.ci/run` took 95 minutes of wall time and 641 CPU minutes. That is within CI's two hours on 8 cores, but it is more than three times the 200 CPU minutes that a 2-core machine allows, and it is listed as open. The time step is set by the error control at the LO edges, the model evaluation takes 86 % of the time, and each looser tolerance, integration method and shorter window that cut the steps moved a figure by more than a tenth of its margin (see "Sign-off CPU time" in the design notes).
+The model bench (block runs, one chain run and Icarus) took 544 s at tt in a `signoff sim` run of commit 817035e, and the rx_core configuration runs the chain once more at each corner. The whole `.ci/run` took 78 minutes of wall time on 8 cores, and the sign-off's bench runs without the model and the faults add up to 486 CPU minutes. That is within CI's two hours on 8 cores, but far more than a 2-core machine allows, and it is listed as open. The time step is set by the error control at the LO edges, the model evaluation takes 86 % of the time, and each looser tolerance, integration method and shorter window that cut the steps moved a figure by more than a tenth of its margin (see "Sign-off CPU time" in the design notes).
 
 ## Files
 

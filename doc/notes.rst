@@ -37,7 +37,7 @@ No room for the LNA at the fast corner
    Loop B's target was an NMOS diode at 5 uA on 0.1 V of rsil, so it fell with V_th from 0.33 V at the slow corner to 0.23 V at the fast one, while the LNA's V_DSAT rose. While running, the LNA's V_DS less V_DSAT dipped to -19 mV at the fast corner. The target is now a PTAT part (10 uA of reference current in rsil) plus 0.39 of a diode's V_GS taken by a divider, 0.25, 0.29 and 0.33 V at slow, typical and fast. The CG devices are 640 um wide (480 before), which frees about 15 mV for the CG devices at ff, 85 C and 1.08 V, where the stack has the least room. The least margin of the LNA is now 66 mV (slow process, 1.32 V, -20 C, lob1:0 = 11), and the CG devices keep 34 mV at ff, 85 C, 1.08 V at -60 dBm.
 
 Compression lost at node x at the slow corner
-   Referred to the source, the gain at -28 dBm fell 1.21 dB at the slow corner. At -28 dBm the LNA's RF current is about half of its 2.3 mA bias at slow, so the input impedance of the switches and CG devices at x rises, and x swings 2.14 dB more than the input, up to 44 mV. The extra swing diverts current into the shunts at x and, through C_gd, pulls the input match off by 0.38 dB. The LNA's own current stays linear (its source current moves 0.05 dB against the source), and neither 45 mV more room at x nor 12 % more stack current moved the figure by more than 0.03 dB. The switches are now 240 um (ng = 48), twice the first width, and the LO coupling capacitor 13 um instead of 8.8 um to keep the gate swing. With switches of 1.5 times the width and the old capacitor the gate swing fell and the figure reached only -0.89 dB. The source-referred change at slow is now -0.686 dB (tt -0.158 dB, fast -0.362 dB, ``signoff sim`` of the compression bench on commit 817035e). The crossings read -0.50 dB at ss, -20 C, 1.08 V with bcs passives and -0.55 dB at tt, 1.08 V on the circuit before the reduction fix. The gain fell by about 0.7 dB at tt and slow, S11 by 1.0 to 1.4 dB at every corner, and the power at ff rose by 0.14 mW.
+   Referred to the source, the gain at -28 dBm fell 1.21 dB at the slow corner. At -28 dBm the LNA's RF current is about half of its 2.3 mA bias at slow, so the input impedance of the switches and CG devices at x rises, and x swings 2.14 dB more than the input, up to 44 mV. The extra swing diverts current into the shunts at x and, through C_gd, pulls the input match off by 0.38 dB. The LNA's own current stays linear (its source current moves 0.05 dB against the source), and neither 45 mV more room at x nor 12 % more stack current moved the figure by more than 0.03 dB. The switches are now 240 um (ng = 48), twice their former 120 um, and the LO coupling capacitor 13 um instead of 8.8 um to keep the gate swing. With switches of 1.5 times the width and the old capacitor the gate swing fell and the figure reached only -0.89 dB. The source-referred change at slow is now -0.686 dB (tt -0.158 dB, fast -0.362 dB, ``signoff sim`` of the compression bench on commit 817035e). The crossings read -0.50 dB at ss, -20 C, 1.08 V with bcs passives and -0.55 dB at tt, 1.08 V on the circuit before the reduction fix. The gain fell by about 0.7 dB at tt and slow, S11 by 1.0 to 1.4 dB at every corner, and the power at ff rose by 0.14 mW.
 
 Room at the low-supply crossings
    The switch off level missed 0.1 V at ff and tt, 85 C, 1.08 V, at ss, -20 C, 1.08 V with bcs passives and at tt with lob1:0 = 11, the LNA kept 45 mV at ss, -20 C, 1.08 V with bcs passives, and the CG devices 38 mV at ff, 85 C, 1.08 V (27.5 mV with the ripple on). v_lo follows the replica's x + V_th while the gate swing follows the supply, and loop B's target rose 95 mV from slow to fast, which starved the CG devices in their off phase when hot. The wider switches now drop about 35 mV less than the replica's switch, which lifts the stack's x over the replica's, the v_lo diode is 50 um instead of 40 um (about 10 mV lower), and the target divider (42 and 39 kohm) lets the target diode clamp when hot, so the target rises 68 mV from slow to fast. The off level now reads 0.117 V at ff, 85 C, 1.08 V and 0.105 V at ss, -20 C, 1.08 V with bcs passives, and 0.0999 V at tt, 85 C, 1.08 V, a miss that is listed. The LNA keeps 64 mV and the CG devices 67 mV at those crossings. The gate peak at ss, -20 C, 1.32 V with lob1:0 = 11 rose from 1.447 V to 1.477 V, which leaves 23 mV of the 1.5 V rating, because the off level and the gate peak trade against each other through the coupling capacitor.

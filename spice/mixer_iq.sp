@@ -1,7 +1,7 @@
 .subckt mixer_iq x vlo lo_ip lo_qp lo_in lo_qn s_ip s_qp s_in s_qn vss
 
 * switches
-xmip s_ip lo_ip x vss sg13_lv_nmos w=240u l=0.13u ng=48  $ twice the first cut, so node x swings less at -28 dbm and the lna keeps its room at the lo edges
+xmip s_ip lo_ip x vss sg13_lv_nmos w=240u l=0.13u ng=48  $ twice the former 120 um, so node x swings less at -28 dbm and the lna keeps its room at the lo edges
 xmqp s_qp lo_qp x vss sg13_lv_nmos w=240u l=0.13u ng=48
 xmin s_in lo_in x vss sg13_lv_nmos w=240u l=0.13u ng=48
 xmqn s_qn lo_qn x vss sg13_lv_nmos w=240u l=0.13u ng=48

@@ -15,7 +15,7 @@ xcref vdd ref cap_cmim w=40.8u l=40.8u                  $ 2.5 pF holds ref to vd
 
 * loop b target
 * 10 uA of reference current in xrxc gives a ptat target, which the diode clamps once it
-* conducts, so the target rises by only 60 mv from slow and cold to fast and hot. That keeps
+* conducts, so the target rises by only about 70 mv from slow and cold to fast and hot. That keeps
 * the lna's room at the cold corners and leaves room for the cg devices at 85 c and 1.08 v.
 xrxb xtarget xd vss rsil w=0.5u l=3000u b=0             $ 42 kohm, sets how hard the diode clamps
 xrxc xtarget vss vss rsil w=0.5u l=2800u b=0            $ 39 kohm

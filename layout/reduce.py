@@ -13,6 +13,10 @@ net, are dropped. Resistors and every other net are kept as extracted.
 
 Each merged device takes the instance path and the drain and source of the schematic
 device on the same nets (xtia.xmip, say), so that a bench probes it by the schematic's name.
+
+Every merged device carries pre_layout=1, the kit's allowance for the coupling of the gate
+to its contacts and first metal. Magic writes pre_layout=0 but extracts no contact
+coupling, so its value would drop about a third of a device's gate capacitance.
 """
 
 import re
@@ -23,6 +27,7 @@ from pathlib import Path
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SUMMED = ("w", "ad", "as", "pd", "ps")
 SMALLEST = 1e-18
+LAYOUT_ALLOWANCE = {"pre_layout": "1"}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -147,7 +152,7 @@ def reduce(text, names=None):
                   f"ad={device['area'][drain]:.6g}", f"pd={device['perimeter'][drain]:.6g}",
                   f"as={device['area'][source]:.6g}", f"ps={device['perimeter'][source]:.6g}",
                   f"w={device['w']:.6g}", f"l={length}", f"ng={device['fingers']}"]
-        fields += [f"{name}={value}" for name, value in device["rest"].items()]
+        fields += [f"{name}={value}" for name, value in {**device["rest"], **LAYOUT_ALLOWANCE}.items()]
         merged.append(" ".join(fields))
 
     extracted = sum(value for _, value in capacitors.values())

@@ -209,3 +209,15 @@ def test_command_reports_what_it_kept(tmp_path):
     assert done.returncode == 0, done.stderr
     assert done.stdout.splitlines() == ["reduce: 2 fingers into 2 devices, 7.8 of 10.8 fF kept",
                                         "reduce: 1 floating nets removed: f"]
+
+
+def test_every_merged_device_takes_the_layout_allowance():
+    found = devices(reduce.reduce(NETLIST)[0])
+    assert len(found) == 3
+    assert {parameters["pre_layout"] for _, parameters in found.values()} == {"1"}
+
+
+def test_layout_allowance_is_added_where_magic_wrote_none():
+    text = NETLIST.replace(" pre_layout=0", "")
+    found = devices(reduce.reduce(text)[0])
+    assert all(parameters["pre_layout"] == "1" for _, parameters in found.values())

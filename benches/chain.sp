@@ -4,8 +4,10 @@ Sumstack chain: -60 dBm at 2.44 GHz down-converted to a 10 MHz IF
 
 .param ripple_vpp=0 gain=1 lob1=0 lob0=0
 .param flo=2.43e9 frf=2.44e9 ripple_period=20n
-* the measured window, which must hold whole periods of the LO, the RF, the IF and the spurs
-.param window_start=50n window_stop=150n
+* the measured window, which must hold whole periods of the LO, the RF, the IF and the spurs, and two of the IF
+* It opens at 100 ns because v_cg and the stack current settle with a time constant near 90 ns after the
+* LO starts, and the bias rows compare the window's two halves.
+.param window_start=100n window_stop=300n
 * 632 uV peak EMF is -60 dBm available, 316 uV at a matched rf_in
 .param vrf=632.5u
 .csparam frf={frf} flo={flo} ripple_period={ripple_period} window_start={window_start} window_stop={window_stop}

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Figures of the Sumstack benches from the tables that their decks write with wrdata."""
 
+import cmath
 import math
 import os
 import sys
@@ -151,6 +152,17 @@ def tone(time, values, frequency, start, stop):
     return 2 * total / (stop - start)
 
 
+def companions(fif, flo, read):
+    """Tones that the IF outputs carry beside those that a measure reads, to be fitted with them.
+
+    The LO's feedthrough at the differential outputs is about twice the IF tone, and the IF's second and
+    third harmonics reach about 1 % of it. A line fitted over the window is not orthogonal to any of
+    them, so each would leak into the ramp and from there into the tones that are read.
+    """
+    found = [n * fif for n in (2, 3)] + [k * flo for k in range(1, 5)]
+    return tuple(frequency for frequency in found if all(abs(frequency - other) > 1e-9 * frequency for other in read))
+
+
 def source_tone(time, values, frequency, start, stop, name):
     """The tone of a source that must be a sine at frequency over the window, which shows that the run's frequency is right."""
     found = tone(time, values, frequency, start, stop)
@@ -196,30 +208,41 @@ def chain_run(folder):
     path = folder / CHAIN["file"]
     table = read_table(path)
     return {"table": table, "path": path, "time": column(table, "time", path), "window": (start, stop),
-            "rf": run["frf"], "if": fif, "spurs": spurs}
+            "rf": run["frf"], "lo": run["flo"], "if": fif, "spurs": spurs}
 
 
 def chain(folder):
     run = chain_run(folder)
     table, path, time, (start, stop) = run["table"], run["path"], run["time"], run["window"]
+    # Over one period of the IF the fitted line takes up the IF's own harmonics, and at the slow corner
+    # that moved the I/Q gain by up to 0.1 dB with the window's start.
+    if run["if"] * (stop - start) < 2 - 1e-6:
+        raise MeasureError(f"{path.parent / CHAIN['run']}: the window holds {run['if'] * (stop - start):.4g} periods of the IF, "
+                           "and a line fitted with the tones needs at least two")
     rf = tone(time, column(table, "v(rf_in)", path), run["rf"], start, stop)
     # a matched input sees half the source EMF
     matched = source_tone(time, column(table, "v(source)", path), run["rf"], start, stop, "v(source)") / 2
-    waves = paths(table, path)
-    wanted = {name: tone(time, wave, run["if"], start, stop) for name, wave in waves.items()}
+    # the IF outputs still drift as the window opens, so a line is fitted together with the tones
+    read = (run["if"], *run["spurs"])
+    tones = read + companions(run["if"], run["lo"], read)
+    fits = {name: fit(time, wave, tones, start, stop) for name, wave in paths(table, path).items()}
+    wanted = {name: found["tones"][0] for name, found in fits.items()}
     gains = {name: decibels(abs(value) / abs(rf)) for name, value in wanted.items()}
     gains_emf = {name: decibels(abs(value) / abs(matched)) for name, value in wanted.items()}
     # positive when I and Q lie more than 90 degrees apart, whichever of them leads
     separation = abs((math.degrees(np.angle(wanted["q"]) - np.angle(wanted["i"])) + 180) % 360 - 180)
-    spurs = [decibels(abs(tone(time, wave, frequency, start, stop)) / abs(wanted[name]))
-             for name, wave in waves.items() for frequency in run["spurs"]]
+    spurs = [decibels(abs(spur) / abs(wanted[name])) for name, found in fits.items() for spur in found["tones"][1:len(read)]]
     return {"cg_i_db": gains["i"], "cg_q_db": gains["q"], "cg_min_db": min(gains.values()),
             "cg_i_emf_db": gains_emf["i"], "cg_q_emf_db": gains_emf["q"],
-            "iq_gain_db": gains["i"] - gains["q"], "iq_phase_deg": separation - 90, "spur_dbc": max(spurs)}
+            "iq_gain_db": gains["i"] - gains["q"], "iq_phase_deg": separation - 90, "spur_dbc": max(spurs),
+            "if_ramp_i_mv": fits["i"]["ramp"] * 1e3, "if_ramp_q_mv": fits["q"]["ramp"] * 1e3}
 
 
-def compression_gains(folder):
-    """Gain of I and of Q in the small and the large window, in dB, against half the source EMF and against rf_in."""
+def compression_gains(folder, ramps=None):
+    """Gain of I and of Q in the small and the large window, in dB, against half the source EMF and against rf_in.
+
+    With ramps, a dictionary, the change of each path's fitted line across each window is put in it, in V, by (path, window).
+    """
     run_path = folder / COMPRESSION["run"]
     run = read_run(run_path, COMPRESSION["values"])
     fif = intermediate(run, run_path)
@@ -236,30 +259,53 @@ def compression_gains(folder):
               "rf_in": [abs(tone(time, rf_in, run["frf"], start, stop)) for start, stop in windows]}
     gains = {reference: {} for reference in inputs}
     for name, wave in paths(table, path).items():
-        output = [abs(tone(time, wave, fif, start, stop)) for start, stop in windows]
+        fits = [fit(time, wave, (fif, *companions(fif, run["flo"], (fif,))), start, stop) for start, stop in windows]
+        output = [abs(found["tones"][0]) for found in fits]
+        if ramps is not None:
+            ramps |= {(name, side): found["ramp"] for side, found in zip(("small", "large"), fits)}
         for reference, levels in inputs.items():
             gains[reference][name] = [decibels(out / level) for out, level in zip(output, levels)]
     return gains
 
 
 def compression(folder):
-    gains = compression_gains(folder)
+    ramps = {}
+    gains = compression_gains(folder, ramps)
     changes = {reference: {name: large - small for name, (small, large) in sides.items()} for reference, sides in gains.items()}
     # the specification gives the input as a level, so the source's EMF is the reference
     return {"gain_change_db": worst_signed(changes["source"].values()),
             "gain_change_i_db": changes["source"]["i"], "gain_change_q_db": changes["source"]["q"],
-            "gain_change_rf_in_db": worst_signed(changes["rf_in"].values())}
+            "gain_change_rf_in_db": worst_signed(changes["rf_in"].values())} | {
+            f"if_ramp_{name}_{side}_mv": ramp * 1e3 for (name, side), ramp in sorted(ramps.items())}
 
 
-def drift(time, values, frequencies, start, stop):
-    """Change over [start, stop] of the straight line that best fits a waveform together with the given tones.
+def _exponential(omega, start, stop):
+    """Integral of exp(j omega t) and of exp(j omega t) (t - middle) / length over [start, stop]."""
+    length, middle = stop - start, (start + stop) / 2
+    if omega == 0:
+        return complex(length), 0j
+    ends = [cmath.exp(1j * omega * t) for t in (start, stop)]
+    plain = (ends[1] - ends[0]) / (1j * omega)
+    sloped = ((stop - middle) * ends[1] - (start - middle) * ends[0]) / (1j * omega) + (ends[1] - ends[0]) / omega**2
+    return plain, sloped / length
 
-    The fit is taken over continuous time, with the waveform piecewise-linear between its points, so
-    that the LO's ripple, however coarsely sampled, moves it by no more than about 100 / (2 pi f_LO T)
-    of the ripple's amplitude.
+
+def fit(time, values, frequencies, start, stop):
+    """Level, ramp and tones that best fit a waveform over [start, stop], in continuous time.
+
+    The waveform is taken as piecewise-linear between its points, so that the LO's ripple, however
+    coarsely sampled, moves the fit by no more than about 100 / (2 pi f_LO T) of its amplitude. The
+    level is the line's mean, the ramp its change across the window, and each tone a complex peak
+    amplitude as tone() gives it.
     """
+    if not 0 <= start < stop:
+        raise MeasureError(f"the window runs from {start:.4g} to {stop:.4g} s")
     if time[0] > start + 1e-15 or time[-1] < stop - 1e-15:
         raise MeasureError(f"the data ({time[0]:.4g} to {time[-1]:.4g} s) does not cover the window {start:.4g} to {stop:.4g} s")
+    if len(set(frequencies)) != len(frequencies):
+        raise MeasureError(f"a tone is fitted twice among {', '.join(f'{frequency:.6g}' for frequency in frequencies)} Hz")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("the waveform holds a value that is not finite")
     length = stop - start
     middle = (start + stop) / 2
 
@@ -273,16 +319,33 @@ def drift(time, values, frequencies, start, stop):
         amplitude = tone(time, values, frequency, start, stop) * length / 2
         projections += [amplitude.real, -amplitude.imag]
 
-    # the basis functions are smooth, so a fine even grid gives their products
-    grid = np.linspace(start, stop, 20001)
-    basis = [np.ones_like(grid), (grid - middle) / length]
-    for frequency in frequencies:
-        basis += [np.cos(2 * math.pi * frequency * grid), np.sin(2 * math.pi * frequency * grid)]
-    basis = np.array(basis)
-    weights = np.full(len(grid), length / (len(grid) - 1))
-    weights[[0, -1]] /= 2
-    gram = (basis * weights) @ basis.T
-    return float(np.linalg.solve(gram, np.array(projections))[1])
+    # products of the basis functions 1, r, cos and sin of each tone, in closed form
+    omegas = [2 * math.pi * frequency for frequency in frequencies]
+    size = 2 + 2 * len(omegas)
+    gram = np.zeros((size, size))
+    gram[0, 0], gram[1, 1] = length, length / 12
+    for k, a in enumerate(omegas):
+        plain, sloped = _exponential(a, start, stop)
+        gram[0, 2 + 2 * k], gram[0, 3 + 2 * k] = plain.real, plain.imag
+        gram[1, 2 + 2 * k], gram[1, 3 + 2 * k] = sloped.real, sloped.imag
+        for m, b in enumerate(omegas[k:], k):
+            difference, total = _exponential(a - b, start, stop)[0], _exponential(a + b, start, stop)[0]
+            gram[2 + 2 * k, 2 + 2 * m] = (difference + total).real / 2
+            gram[3 + 2 * k, 3 + 2 * m] = (difference - total).real / 2
+            gram[2 + 2 * k, 3 + 2 * m] = (total - difference).imag / 2
+            gram[3 + 2 * k, 2 + 2 * m] = (total + difference).imag / 2
+    gram = np.triu(gram) + np.triu(gram, 1).T
+    if np.linalg.cond(gram) > 1e9:
+        raise MeasureError(f"the tones {', '.join(f'{frequency:.6g}' for frequency in frequencies)} Hz and a line "
+                           f"can't be told apart from {start:.4g} to {stop:.4g} s")
+    solution = np.linalg.solve(gram, np.array(projections))
+    return {"level": float(solution[0]), "ramp": float(solution[1]),
+            "tones": [complex(solution[2 + 2 * k], -solution[3 + 2 * k]) for k in range(len(omegas))]}
+
+
+def drift(time, values, frequencies, start, stop):
+    """Change over [start, stop] of the straight line that best fits a waveform together with the given tones."""
+    return fit(time, values, frequencies, start, stop)["ramp"]
 
 
 def psrr_rejections(folder):

@@ -69,13 +69,75 @@ def test_tone_refuses_a_window_of_broken_periods():
         ifmeasure.tone(time, cosine(time, 1, 10e6), 10e6, 100e-9, 250e-9)
 
 
+
+# tones fitted with a level and a ramp
+
+@pytest.mark.parametrize("ramp", [0.35e-3, -0.35e-3])
+@pytest.mark.parametrize("start", [50e-9, 250e-9])
+def test_fit_of_a_tone_on_a_ramp(ramp, start):
+    # 4.6 mV at 10 MHz on 0.9 V, with a spur and a line that changes by ramp across the window
+    stop = start + 100e-9
+    time = uneven_time(start - 1e-9, stop + 1e-9)
+    wave = 0.9 + ramp * ((time - start) / 100e-9 - 0.5) + cosine(time, 4.6e-3, 10e6, 37) + cosine(time, 0.1e-3, 50e6, -120)
+    found = ifmeasure.fit(time, wave, (10e6, 40e6, 50e6, 60e6), start, stop)
+    assert found["level"] == pytest.approx(0.9, abs=1e-9)
+    assert found["ramp"] == pytest.approx(ramp, rel=1e-6)
+    assert abs(found["tones"][0]) == pytest.approx(4.6e-3, rel=1e-4)
+    assert math.degrees(np.angle(found["tones"][0])) == pytest.approx(37, abs=0.01)
+    assert abs(found["tones"][2]) == pytest.approx(0.1e-3, rel=1e-3)
+    assert math.degrees(np.angle(found["tones"][2])) == pytest.approx(-120, abs=0.1)
+    assert max(abs(found["tones"][1]), abs(found["tones"][3])) < 1e-9
+    # the plain single-bin amplitude takes part of the ramp for the tone
+    assert abs(abs(ifmeasure.tone(time, wave, 10e6, start, stop)) - 4.6e-3) > 0.03e-3
+
+
+def test_fit_of_a_tone_with_dc_alone():
+    time = uneven_time(49e-9, 151e-9)
+    wave = -0.25 + cosine(time, 2e-3, 10e6, -150)
+    found = ifmeasure.fit(time, wave, (10e6,), 50e-9, 150e-9)
+    assert found["level"] == pytest.approx(-0.25, abs=1e-9)
+    assert abs(found["ramp"]) < 1e-9
+    assert abs(found["tones"][0]) == pytest.approx(2e-3, rel=1e-4)
+    assert math.degrees(np.angle(found["tones"][0])) == pytest.approx(-150, abs=0.01)
+
+
+def test_drift_is_the_ramp_of_the_fit():
+    time = uneven_time(49e-9, 151e-9)
+    wave = 0.7 + 2e4 * time + cosine(time, 1e-3, 10e6, 80)
+    assert ifmeasure.drift(time, wave, (10e6,), 50e-9, 150e-9) == pytest.approx(2e-3, rel=1e-6)
+    assert ifmeasure.drift(time, 1.4 - wave, (10e6,), 50e-9, 150e-9) == pytest.approx(-2e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("frequencies, window, message", [
+    ((10e6, 10e6), (50e-9, 150e-9), "twice"), ((10e6, 10e6 + 1e-3), (50e-9, 150e-9), "told apart"), ((-10e6,), (50e-9, 150e-9), "no period"),
+    ((0.0,), (50e-9, 150e-9), "no period"), ((10e6,), (150e-9, 50e-9), "window"), ((10e6,), (100e-9, 100e-9), "window"),
+    ((10e6,), (40e-9, 140e-9), "does not cover"), ((15e6,), (50e-9, 150e-9), "periods")])
+def test_fit_fails_off_its_window_or_tones(frequencies, window, message):
+    time = uneven_time(49e-9, 151e-9)
+    with pytest.raises(ifmeasure.MeasureError, match=message):
+        ifmeasure.fit(time, 0.9 + cosine(time, 1e-3, 10e6), frequencies, *window)
+
+
+@pytest.mark.parametrize("flaw", ["nan", "backwards"])
+def test_fit_fails_on_garbled_points(flaw):
+    time = uneven_time(49e-9, 151e-9)
+    wave = 0.9 + cosine(time, 1e-3, 10e6)
+    if flaw == "nan":
+        wave[len(wave) // 2] = math.nan
+    else:
+        time[[100, 101]] = time[[101, 100]]
+    with pytest.raises(ifmeasure.MeasureError):
+        ifmeasure.fit(time, wave, (10e6,), 50e-9, 150e-9)
+
+
 # chain
 
-CHAIN_RUN = {"frf": 2.44e9, "flo": 2.43e9, "ripple_period": 20e-9, "window_start": 50e-9, "window_stop": 150e-9}
+CHAIN_RUN = {"frf": 2.44e9, "flo": 2.43e9, "ripple_period": 20e-9, "window_start": 50e-9, "window_stop": 250e-9}
 
 
 def chain_case(folder, gain_i_db, gain_q_db, q_from_i_degrees, spur_i=None, spur_q=None, input_loss_db=0.75,
-               frf=2.44e9, fif=10e6, stop=150e-9, run=None):
+               frf=2.44e9, fif=10e6, stop=250e-9, run=None, lines=None):
+    """lines: the offset and the change across the window of a straight line on each named path, in V."""
     time = uneven_time(49e-9, stop)
     rf = 316e-6
     # the source EMF, whose half lies input_loss_db above the wave at rf_in
@@ -86,6 +148,14 @@ def chain_case(folder, gain_i_db, gain_q_db, q_from_i_degrees, spur_i=None, spur
     for spur, wave, amplitude in ((spur_i, wave_i, amplitude_i), (spur_q, wave_q, amplitude_q)):
         if spur:
             wave += cosine(time, amplitude * 10 ** (spur[1] / 20), spur[0], 45)
+    window = CHAIN_RUN | (run or {})
+    start, length = window["window_start"], window["window_stop"] - window["window_start"]
+    for name, (offset, ramp) in (lines or {}).items():
+        line = offset + ramp * ((time - start) / length - 0.5)
+        if name == "i":
+            wave_i = wave_i + line
+        else:
+            wave_q = wave_q + line
     common = 0.9 + cosine(time, 0.01, 50e6)
     write_table(folder / "chain.dat", {
         "time": time, "v(source)": cosine(time, emf, frf, 40), "v(rf_in)": cosine(time, rf, frf, 10),
@@ -103,6 +173,40 @@ def test_chain_gains_and_quadrature(tmp_path):
     assert figures["iq_gain_db"] == pytest.approx(1.0, abs=0.01)
     assert figures["iq_phase_deg"] == pytest.approx(3.0, abs=0.02)
     assert figures["spur_dbc"] == pytest.approx(-25.0, abs=0.05)
+
+
+@pytest.mark.parametrize("gains, lines", [
+    ((22.0, 21.5), {"i": (5e-3, 0.35e-3), "q": (-7e-3, -0.2e-3)}),
+    ((21.5, 22.0), {"i": (-7e-3, -0.2e-3), "q": (5e-3, 0.35e-3)})])
+def test_chain_reads_the_tone_under_a_drift(tmp_path, gains, lines):
+    # offsets and ramps of the size that the slow corner's samples show, against a tone of about 4 mV
+    figures = chain_case(tmp_path, *gains, 92.0, lines=lines)
+    plain = chain_case(tmp_path, *gains, 92.0)
+    assert figures["cg_i_db"] == pytest.approx(gains[0], abs=0.01)
+    assert figures["cg_q_db"] == pytest.approx(gains[1], abs=0.01)
+    assert figures["cg_min_db"] == pytest.approx(21.5, abs=0.01)
+    for name in ("cg_i_db", "cg_q_db", "cg_min_db"):
+        assert figures[name] == pytest.approx(plain[name], abs=0.001)
+    assert figures["iq_gain_db"] == pytest.approx(gains[0] - gains[1], abs=0.001)
+    assert figures["iq_phase_deg"] == pytest.approx(2.0, abs=0.01)
+    assert figures["if_ramp_i_mv"] == pytest.approx(lines["i"][1] * 1e3, abs=1e-4)
+    assert figures["if_ramp_q_mv"] == pytest.approx(lines["q"][1] * 1e3, abs=1e-4)
+    assert figures["spur_dbc"] < -60
+
+
+def test_chain_ramps_of_a_later_window(tmp_path):
+    # the ramp is the change across the run's own window, whatever its length
+    run = {"window_start": 100e-9, "window_stop": 300e-9}
+    figures = chain_case(tmp_path, 22.0, 22.0, 90.0, stop=300e-9, run=run, lines={"i": (0, -0.4e-3), "q": (0, 0.1e-3)})
+    assert figures["if_ramp_i_mv"] == pytest.approx(-0.4, abs=1e-4)
+    assert figures["if_ramp_q_mv"] == pytest.approx(0.1, abs=1e-4)
+    assert figures["iq_gain_db"] == pytest.approx(0.0, abs=0.001)
+
+
+def test_chain_fails_with_a_spur_on_the_if(tmp_path):
+    # a 20 MHz ripple puts one of its products at the 10 MHz IF
+    with pytest.raises(ifmeasure.MeasureError, match="twice"):
+        chain_case(tmp_path, 22.0, 22.0, 90.0, run={"ripple_period": 50e-9})
 
 
 def test_chain_gain_against_half_the_source_emf(tmp_path):
@@ -148,8 +252,8 @@ def test_chain_reads_no_tone_where_the_run_has_none(tmp_path):
 
 def test_chain_at_another_if(tmp_path):
     # a 5 MHz IF, read where the old constant 10 MHz would find nothing
-    figures = chain_case(tmp_path, 22.0, 21.0, 90.0, frf=2.435e9, fif=5e6, stop=250e-9,
-                         run={"frf": 2.435e9, "window_stop": 250e-9})
+    figures = chain_case(tmp_path, 22.0, 21.0, 90.0, frf=2.435e9, fif=5e6, stop=450e-9,
+                         run={"frf": 2.435e9, "window_stop": 450e-9})
     assert figures["cg_i_db"] == pytest.approx(22.0, abs=0.01)
     assert figures["cg_q_db"] == pytest.approx(21.0, abs=0.01)
 
@@ -164,7 +268,7 @@ def test_chain_spurs_follow_the_ripple_period(tmp_path, spur_i, spur_q, expected
 
 
 @pytest.mark.parametrize("run", [{"flo": 2.4305e9, "frf": 2.4405e9}, {"window_start": 50.1e-9}, {"ripple_period": 30e-9},
-                                 {"flo": 2.44e9}, {"window_start": 150e-9}])
+                                 {"flo": 2.44e9}, {"window_start": 250e-9}])
 def test_chain_fails_on_a_window_of_broken_periods(tmp_path, run):
     # broken periods of the LO and the RF, of every tone, of the spurs, no IF, an empty window
     with pytest.raises(ifmeasure.MeasureError):
@@ -173,7 +277,13 @@ def test_chain_fails_on_a_window_of_broken_periods(tmp_path, run):
 
 def test_chain_fails_on_a_window_past_the_data(tmp_path):
     with pytest.raises(ifmeasure.MeasureError, match="does not cover"):
-        chain_case(tmp_path, 22.0, 22.0, 90.0, run={"window_stop": 250e-9})
+        chain_case(tmp_path, 22.0, 22.0, 90.0, run={"window_stop": 350e-9})
+
+
+@pytest.mark.parametrize("run", [{"window_start": 150e-9}, {"window_stop": 150e-9}])
+def test_chain_fails_on_one_period_of_the_if(tmp_path, run):
+    with pytest.raises(ifmeasure.MeasureError, match="at least two"):
+        chain_case(tmp_path, 22.0, 22.0, 90.0, run=run)
 
 
 # run files
@@ -219,8 +329,11 @@ def test_run_file_needs_tones_one_to_n(tmp_path, text):
 COMPRESSION_RUN = {"frf": 2.44e9, "flo": 2.43e9, "small_start": 50e-9, "small_stop": 150e-9, "large_start": 200e-9, "large_stop": 300e-9}
 
 
-def compression_case(folder, change_i_db, change_q_db, loss_small_db=0.0, loss_large_db=0.0, run=None):
-    """Changes of the gain against rf_in, with rf_in loss_small_db and loss_large_db below half the source EMF."""
+def compression_case(folder, change_i_db, change_q_db, loss_small_db=0.0, loss_large_db=0.0, run=None, ramps=None):
+    """Changes of the gain against rf_in, with rf_in loss_small_db and loss_large_db below half the source EMF.
+
+    ramps: the change of a line across the small and across the large window on each named path, in V.
+    """
     time = uneven_time(49e-9, 300e-9)
     small, large = 316e-6, 12.6e-3
     late = time >= 150e-9
@@ -229,6 +342,10 @@ def compression_case(folder, change_i_db, change_q_db, loss_small_db=0.0, loss_l
     gain = 10 ** (21 / 20)
     wave_i = rf * gain * np.where(late, 10 ** (change_i_db / 20), 1) * np.cos(2 * math.pi * 10e6 * time)
     wave_q = rf * gain * np.where(late, 10 ** (change_q_db / 20), 1) * np.sin(2 * math.pi * 10e6 * time)
+    waves = {"i": wave_i, "q": wave_q}
+    for name, (small_ramp, large_ramp) in (ramps or {}).items():
+        waves[name] = waves[name] + np.where(late, large_ramp * ((time - 250e-9) / 100e-9), small_ramp * ((time - 100e-9) / 100e-9))
+    wave_i, wave_q = waves["i"], waves["q"]
     write_table(folder / "compression.dat", {
         "time": time, "v(source)": emf * np.sin(2 * math.pi * 2.44e9 * time + 0.3), "v(rf_in)": rf * np.sin(2 * math.pi * 2.44e9 * time),
         "v(if_ip)": 0.9 + wave_i / 2, "v(if_in)": 0.9 - wave_i / 2,
@@ -243,6 +360,19 @@ def test_compression_keeps_the_worst_signed_change(tmp_path, change_i, change_q,
     figures = compression_case(tmp_path, change_i, change_q)
     assert figures["gain_change_db"] == pytest.approx(expected, abs=0.01)
     assert figures["gain_change_rf_in_db"] == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("change_i, change_q, ramps", [
+    (-0.7, -0.3, {"i": (0.3e-3, -0.1e-3), "q": (-0.2e-3, 0.5e-3)}),
+    (-0.3, -0.7, {"i": (-0.2e-3, 0.5e-3), "q": (0.3e-3, -0.1e-3)})])
+def test_compression_reads_the_tones_under_a_drift(tmp_path, change_i, change_q, ramps):
+    figures = compression_case(tmp_path, change_i, change_q, ramps=ramps)
+    assert figures["gain_change_i_db"] == pytest.approx(change_i, abs=0.002)
+    assert figures["gain_change_q_db"] == pytest.approx(change_q, abs=0.002)
+    assert figures["gain_change_db"] == pytest.approx(-0.7, abs=0.002)
+    for name, (small, large) in ramps.items():
+        assert figures[f"if_ramp_{name}_small_mv"] == pytest.approx(small * 1e3, abs=1e-3)
+        assert figures[f"if_ramp_{name}_large_mv"] == pytest.approx(large * 1e3, abs=1e-3)
 
 
 @pytest.mark.parametrize("change_i, change_q", [(-0.8, -0.6), (-0.6, -0.8)])
@@ -570,5 +700,6 @@ def test_printed_figures(tmp_path):
     done = run_script("chain", tmp_path)
     assert done.returncode == 0
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())
-    assert set(figures) == {"cg_i_db", "cg_q_db", "cg_min_db", "cg_i_emf_db", "cg_q_emf_db", "iq_gain_db", "iq_phase_deg", "spur_dbc"}
+    assert set(figures) == {"cg_i_db", "cg_q_db", "cg_min_db", "cg_i_emf_db", "cg_q_emf_db", "iq_gain_db", "iq_phase_deg", "spur_dbc",
+                            "if_ramp_i_mv", "if_ramp_q_mv"}
     assert float(figures["cg_min_db"]) == pytest.approx(21.0, abs=0.01)

@@ -221,7 +221,7 @@ def test_window_mean_of_a_ramp():
 
 
 def test_if_spectrum_reads_the_differential_i_output(tmp_path):
-    time = uneven_time(0, 150e-9, 10e-12, seed=5)
+    time = uneven_time(0, 250e-9, 10e-12, seed=5)
     columns = {"time": time, "v(source)": cosine(time, 632e-6, 2.44e9), "v(rf_in)": cosine(time, 316e-6, 2.44e9)}
     columns.update(split("i", cosine(time, 5e-3, 10e6) + cosine(time, 2e-5, 50e6)))
     columns.update(split("q", cosine(time, 0.3, 40e6)))

@@ -194,6 +194,25 @@ def test_chain_reads_the_tone_under_a_drift(tmp_path, gains, lines):
     assert figures["spur_dbc"] < -60
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_chain_under_lo_feedthrough_and_if_harmonics(tmp_path, sign):
+    # 10 mV of LO, I and Q a quarter period apart, and 1 % second and third harmonics of the IF, on a ramp
+    figures = chain_case(tmp_path, 22.0, 21.7, 91.0, lines={"i": (1e-3, sign * 0.2e-3), "q": (-2e-3, -sign * 0.1e-3)})
+    table = ifmeasure.read_table(tmp_path / "chain.dat")
+    time = table["time"]
+    for path, degrees in (("i", 0), ("q", -90)):
+        extra = cosine(time, 10e-3, 2.43e9, degrees) + cosine(time, 40e-6, 20e6, 70 + degrees) + cosine(time, 40e-6, 30e6, -30 + degrees)
+        table[f"v(if_{path}p)"] = table[f"v(if_{path}p)"] + extra / 2
+        table[f"v(if_{path}n)"] = table[f"v(if_{path}n)"] - extra / 2
+    write_table(tmp_path / "chain.dat", table)
+    loaded = ifmeasure.chain(tmp_path)
+    assert loaded["iq_gain_db"] == pytest.approx(figures["iq_gain_db"], abs=0.005)
+    assert loaded["iq_phase_deg"] == pytest.approx(figures["iq_phase_deg"], abs=0.03)
+    assert loaded["cg_min_db"] == pytest.approx(figures["cg_min_db"], abs=0.005)
+    assert loaded["if_ramp_i_mv"] == pytest.approx(sign * 0.2, abs=0.003)
+    assert loaded["if_ramp_q_mv"] == pytest.approx(-sign * 0.1, abs=0.003)
+
+
 def test_chain_ramps_of_a_later_window(tmp_path):
     # the ramp is the change across the run's own window, whatever its length
     run = {"window_start": 100e-9, "window_stop": 300e-9}

@@ -4,7 +4,6 @@ import klayout.db as db
 # device sizes of spice/lna.sp, spice/mixer_iq.sp and spice/tia_cg.sp (um)
 SIZE = {
     "lna": dict(w=250, ng=25),
-    "cex": dict(side=8.16),
     "rg": dict(w=0.5, segment=44.53, segments=16),
     "switch": dict(w=120, ng=24),       # half of each switch
     "rbias": dict(w=0.5, segment=44.6, segments=8),
@@ -259,27 +258,16 @@ device = mos("nmos", lna_x, 6.0, lna["w"], lna["ng"], gate_below=True)
 x_base = (CENTRE - 3.5, CENTRE + 3.5)
 stack(x_base[0], device["drain"][0], x_base[1], device["drain"][1], "m2", "m5")
 
-# source to the src track, which also feeds the bottom plate of c_ex; both
-# carry the whole stack current, so they are wider than the signal tracks
+# source to the src track, which carries the whole stack current, so it is
+# wider than the signal tracks
 src_track = (1.0, 4.6)
 for x1 in (lna_x + 0.125, lna_x + lna_width - 2.125):
     rect("m3", x1, src_track[0], x1 + 2.0, device["source"][1])
     cuts("via2", x1, device["source"][0], x1 + 2.0, device["source"][1])
     cuts("via3", x1, src_track[0], x1 + 2.0, src_track[1])
-rect("m4", lna_x + 0.125, src_track[0], CENTRE + 14.0, src_track[1])
+rect("m4", lna_x + 0.125, src_track[0], lna_x + lna_width - 0.125, src_track[1])
 label("src", "m4", CENTRE, sum(src_track) / 2)
-
-# c_ex, top plate on the gate
-cex = SIZE["cex"]["side"]
-cex_x, cex_y = CENTRE + 11.0, 4.0
-place("cmim", cex_x, cex_y, w=f"{cex}u", l=f"{cex}u")
-rect("m4", cex_x - 0.4, src_track[0], cex_x + 2.0, cex_y + 2.0)
-cuts("via4", cex_x - 0.4, cex_y - 0.4, cex_x + 2.0, cex_y + 2.0)
 gate_wire = (4.96, device["gate"][1])
-gate_pad = (CENTRE + 6.8, gate_wire[0], CENTRE + 8.8, gate_wire[0] + 1.94)
-stack(*gate_pad, "m2", "m5")
-cuts("topvia1", *gate_pad)
-rect("tm1", gate_pad[0], gate_pad[1], cex_x + 0.8, gate_pad[3])
 
 # r_g beside the gate bias resistors, both ends at its foot
 rg = SIZE["rg"]
@@ -288,7 +276,7 @@ place("rsil", RG_X, 6.0, w=f"{rg['w']}u", l=f"{rg['segment']}u",
 rect("m1", RG_X + 0.02, gate_wire[0], RG_X + 0.48, 5.93)
 cuts("via1", RG_X + 0.02, gate_wire[0], RG_X + 0.48, gate_wire[1])
 rect("m2", lna_x + lna_width - 1.0, gate_wire[0], RG_X + 0.48, gate_wire[1])
-label("gate", "m2", gate_pad[2] + 2.0, sum(gate_wire) / 2)
+label("gate", "m2", CENTRE + 10.8, sum(gate_wire) / 2)
 vgn_end = RG_X + 2.0 * (rg["segments"] - 1)
 stack(vgn_end + 0.02, 4.4, vgn_end + 0.48, 5.93, "m1", "m2")
 label("vgn", "m2", vgn_end + 0.25, 4.8)

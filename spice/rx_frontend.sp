@@ -9,10 +9,10 @@
 
 * signal path
 xcin rf_in rfg cap_cmim w=44.7u l=44.7u                 $ 3 pF dc block
-xlg rfg gate ind_q10 l=11.5n                            $ input match with l_s and c_gs, tuned on the extracted core
-xls src vss ind_q10 l=0.45n                             $ 50 ohm real part with the lna g_m / c_gs
+xlg rfg gate ind_q10 l=12n                              $ input match with l_s and the gate's c_gs, layout allowance included
+xls src vss ind_q10 l=0.35n                             $ ground return included, each 0.05 nH more costs about 0.5 dB
 xcore vdd vss gate src x vgn vcg vlo gain lo_ip lo_qp lo_in lo_qn if_ip if_in if_qp if_qn rx_core
-xlx x xdc ind_q10 l=4.6n                                $ resonates node x at 2.44 GHz
+xlx x xdc ind_q10 l=3.8n                                $ tunes node x with c_x, and below 3.8 nH s11 at slow_hot rises
 xcx xdc vss cap_cmim w=57.74u l=57.74u                  $ 5 pF dc block
 
 * bias and its two loops

@@ -9,8 +9,12 @@ NOMINAL = --at ripple_vpp=0 --at gain=1 --at lob1=0 --at lob0=0 --at vdd=1.2 --a
 
 .PHONY: all chain sim test signoff crossings fingers clean
 
-# crossing:vdd:temp, each run once with every parameter pinned, failures recorded too
-CROSSINGS = ss_cold_high:1.32:-20 ff_hot_low:1.08:85 tt_hot_low:1.08:85 tt_low:1.08:27 tt_high:1.32:27 ss_bcs:1.08:-20 ff_wcs:1.32:85
+# the crossings of benches/crossings.toml: every process, supply and temperature of the ranges
+# that no locked corner runs, the passives against the process, the supply alone at tt, and
+# lob1:0 = 11 at both gain settings; each runs once with every parameter pinned, side by side
+# on one thread each, and every failure is recorded before the target fails
+CROSSINGS = ss_cold_high ss_hot_high tt_cold_low tt_hot_low tt_cold_high tt_hot_high \
+  ff_cold_low ff_hot_low ff_cold_high tt_low tt_high ss_bcs ff_wcs
 CROSSING_BENCHES = s11 stability startup
 CHAIN_PINS = --at ripple_vpp=0 --at gain=1 --at lob1=0 --at lob0=0
 
@@ -31,19 +35,30 @@ signoff:
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config -j $(CORES) || status=1; done; \
 	exit $$status
 
+# run NAME, OUT, then the arguments of signoff sim; records the run and each missed row in
+# build/crossings/NAME.status. A run that fails is recorded and the target fails at the end;
+# a missed row is printed, because the low gain setting misses the gain rows by design
+define crossing_run
+	signoff sim benches/crossings.toml $(3) --out build/crossings/$(2) > build/crossings/$(2).log 2>&1 \
+	  && echo "$(1) $(2): ran, $$(grep -c '^row .*, missed' build/crossings/$(2).log) rows missed" >> build/crossings/$(1).status \
+	  || echo "$(1) $(2): FAILED, see build/crossings/$(2).log" >> build/crossings/$(1).status
+	grep '^row .*, missed' build/crossings/$(2).log >> build/crossings/$(1).status || true
+endef
+
 crossings:
-	status=0; \
-	for crossing in $(CROSSINGS); do \
-	  set -- $$(echo $$crossing | tr ':' ' '); \
-	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$1 --samples 0 -j $(CORES) \
-	    --at vdd=$$2 --at temp=$$3 --out build/crossings/$$1 || status=1; \
-	  signoff sim benches/crossings.toml chain --corner $$1 --samples 0 -j $(CORES) \
-	    $(CHAIN_PINS) --at vdd=$$2 --at temp=$$3 --out build/crossings/$$1_chain || status=1; \
-	done; \
-	signoff sim benches/crossings.toml chain --corner tt --samples 0 -j $(CORES) \
-	  --at ripple_vpp=0 --at gain=0 --at lob1=1 --at lob0=1 --at vdd=1.2 --at temp=27 \
-	  --out build/crossings/tt_lob11_gain_low || status=1; \
-	exit $$status
+	rm -rf build/crossings && mkdir -p build/crossings
+	$(MAKE) -j $(CORES) $(CROSSINGS:%=crossing-%) crossing-tt_lob11_gain_low crossing-tt_lob11_gain_high
+	cat build/crossings/*.status
+	test $$(ls build/crossings/*.status | wc -l) -eq $(words $(CROSSINGS) tt_lob11_gain_low tt_lob11_gain_high)
+	! grep -q ': FAILED' build/crossings/*.status
+
+crossing-%:
+	$(call crossing_run,$*,$*,$(CROSSING_BENCHES) --corner $* --samples 0 -j 1)
+	$(call crossing_run,$*,$*_chain,chain --corner $* --samples 0 -j 1 $(CHAIN_PINS))
+
+crossing-tt_lob11_gain_%:
+	$(call crossing_run,tt_lob11_gain_$*,tt_lob11_gain_$*,chain --corner tt --samples 0 -j 1 --at ripple_vpp=0 \
+	  --at gain=$(if $(filter low,$*),0,1) --at lob1=1 --at lob0=1 --at vdd=1.2 --at temp=27)
 
 # the kit's gate capacitance of the LNA device, fingers merged and one by one, once
 fingers:

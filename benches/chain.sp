@@ -46,6 +46,7 @@ bgb gb_peak 0 v=max(max(v(lo_ip), v(lo_qp)), max(v(lo_in), v(lo_qn)))
 .save @n.xdut.xcore.xlna.xm.nsg13_lv_nmos[vsat] @n.xdut.xcore.xtia.xmip.nsg13_lv_nmos[vsat] @n.xdut.xcore.xtia.xmqp.nsg13_lv_nmos[vsat]
 .save @n.xdut.xcore.xtia.xmin.nsg13_lv_nmos[vsat] @n.xdut.xcore.xtia.xmqn.nsg13_lv_nmos[vsat]
 .save v(lo_ip) v(xdut.vcg) @n.xdut.xcore.xmix.xmip.nsg13_lv_nmos[vth]
+.save v(vddlo) i(vddlo)
 .tran 10p {window_stop} 0 10p
 
 * from the first pulse after the idle LO
@@ -67,6 +68,12 @@ bgb gb_peak 0 v=max(max(v(lo_ip), v(lo_qp)), max(v(lo_in), v(lo_qn)))
 .meas tran lo_off_v min v(lo_ip) from={window_start} to={window_stop}
 .meas tran vth_sw_v avg @n.xdut.xcore.xmix.xmip.nsg13_lv_nmos[vth] from={window_start} to={window_stop}
 .meas tran sw_off_margin_v param='x_mean_v + vth_sw_v - lo_off_v'
+
+* gate swing over the lo supply, and the lo chain's mean supply current
+.meas tran vddlo_v avg v(vddlo) from={window_start} to={window_stop}
+.meas tran lo_swing param='(lo_on_v - lo_off_v) / vddlo_v'
+.meas tran lo_supply_amps avg i(vddlo) from={window_start} to={window_stop}
+.meas tran lo_supply_ma param='-1e3 * lo_supply_amps'
 
 * bias drift across the window, which would read as a low tone at the if
 .meas tran vlo_early avg v(xdut.vlo) from={window_start} to={(window_start+window_stop)/2}

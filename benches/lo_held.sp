@@ -19,8 +19,8 @@ rheld_off3 off3 lo_off3 {held ? 1m : 1e12}
 * The bench's lo driver, connected through 1 ohm while held is 0 (1 mohm stalls the
 * solver at the coupling capacitor at the fast corner). A deck runs it for 20 ns
 * first and holds the swing that it measures at the gates, because the swing
-* moves with the corner (0.50 of vdd at tt, 0.36 at slow, 0.47 at fast).
-xlo vddlo vss run_ip run_qp run_in run_qn lo_driver start={held ? 1 : 0}
+* moves with the corner (0.50 of vdd at tt, 0.55 at slow, 0.54 at slow_hot and 0.45 at fast).
+xlo vddlo vss run_ip run_qp run_in run_qn lo_driver start={held ? 1 : 1n}
 rrun_ip run_ip lo_ip {held ? 1e12 : 1}
 rrun_qp run_qp lo_qp {held ? 1e12 : 1}
 rrun_in run_in lo_in {held ? 1e12 : 1}

@@ -20,12 +20,15 @@ The LNA is an inductively degenerated common-source stage matched to 50 ohm. Its
 
 | Port | Direction | Use |
 |---|---|---|
-| vdd, vss | supply | 1.08 to 1.32 V rail, shared with the baseband logic |
+| vdd | supply | 1.08 to 1.32 V rail, shared with the baseband logic |
+| vss | supply | ground, and the return of the LNA's source inductor L_s |
 | rf_in | input | single-ended 50 ohm RF input, DC-blocked inside |
 | lo_ip, lo_qp, lo_in, lo_qn | input | switch gates at 0, 90, 180 and 270 degrees, biased inside, driven through series capacitors |
 | if_ip, if_in, if_qp, if_qn | output | differential I and Q IF, common mode 0.85 to 0.93 V over the corners |
 | gain | static input | 1 gives the full gain, 0 halves R_L |
 | lob1, lob0 | static input | LO bias step, both low for nominal |
+
+The 0.35 nH of L_s is the whole inductance from the LNA's source to the ground that the RF source returns to: the inductor, its ground wire and the package's ground return together. Every bench returns L_s to an ideal ground, so an integrator who adds a return path must take it out of L_s. Each 0.1 nH more adds about 13 ohm to the real part of the input (omega_T times L_s, omega_T of the LNA device about 2 pi times 21 GHz at tt), which moves S11 and the gain.
 
 ## Results
 

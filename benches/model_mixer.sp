@@ -14,11 +14,11 @@ vlob0 lob0 0 0
 
 * signal path, wired as in rx_frontend, with the input terminated and no signal
 xcin rf_in rfg cap_cmim w=44.7u l=44.7u
-xlg rfg gate ind_q10 l=11.5n
-xls src 0 ind_q10 l=0.45n
+xlg rfg gate ind_q10 l=12n
+xls src 0 ind_q10 l=0.35n
 xcore vdd 0 gate src x vgn vcg vlo gain lo_ip lo_qp lo_in lo_qn if_ip if_in if_qp if_qn rx_core
 vtank x xt 0
-xlx xt xdc ind_q10 l=4.6n
+xlx xt xdc ind_q10 l=3.8n
 xcx xdc 0 cap_cmim w=57.74u l=57.74u
 rsource rf_in 0 50
 xpad rf_in 0 cparasitic c=150f

@@ -13,10 +13,10 @@ vdd vdd 0 {vdd}
 
 * copy with loop A open
 xcina rfa rfga cap_cmim w=44.7u l=44.7u
-xlga rfga gatea ind_q10 l=11.5n
-xlsa srca 0 ind_q10 l=0.45n
+xlga rfga gatea ind_q10 l=12n
+xlsa srca 0 ind_q10 l=0.35n
 xcorea vdd 0 gatea srca xa vgna vcga vloa vdd loipa loqpa loina loqna ifipa ifina ifqpa ifqna rx_core
-xlxa xa xdca ind_q10 l=4.6n
+xlxa xa xdca ind_q10 l=3.8n
 xcxa xdca 0 cap_cmim w=57.74u l=57.74u
 xbiasa vdd 0 ibna ibpa refa iloa xta bias_cgm
 xrepa vdd 0 vgna vcgaa vcga vloa loada refa xrepa xta iloa 0 0 replica
@@ -31,10 +31,10 @@ xwloa vloa 0 cparasitic c=30f
 
 * copy with loop B open
 xcinb rfb rfgb cap_cmim w=44.7u l=44.7u
-xlgb rfgb gateb ind_q10 l=11.5n
-xlsb srcb 0 ind_q10 l=0.45n
+xlgb rfgb gateb ind_q10 l=12n
+xlsb srcb 0 ind_q10 l=0.35n
 xcoreb vdd 0 gateb srcb xb vgnb vcgb vlob vdd loipb loqpb loinb loqnb ifipb ifinb ifqpb ifqnb rx_core
-xlxb xb xdcb ind_q10 l=4.6n
+xlxb xb xdcb ind_q10 l=3.8n
 xcxb xdcb 0 cap_cmim w=57.74u l=57.74u
 xbiasb vdd 0 ibnb ibpb refb ilob xtb bias_cgm
 xrepb vdd 0 vgnb vcgab vcgb vlob loadb refb xrepb xtb ilob 0 0 replica

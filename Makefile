@@ -30,9 +30,22 @@ test:
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
 	$(PYTHON) -m pytest tests -q
 
+# every configuration side by side, so that the drawn core's checks fill the cores that the
+# receiver's last long runs leave idle; each one's output is printed whole once all have ended
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff:
+	mkdir -p build
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config -j $(CORES) > build/signoff_$$name.log 2>&1; echo $$? > build/signoff_$$name.status ) & \
+	done; wait
 	status=0; \
-	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config -j $(CORES) || status=1; done; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/signoff_$$name.log; \
+	  test "$$(cat build/signoff_$$name.status 2>/dev/null)" = 0 || status=1; \
+	done; \
 	exit $$status
 
 # run NAME, OUT, then the arguments of signoff sim; records the run and each missed row in

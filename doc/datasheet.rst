@@ -124,7 +124,7 @@ The swing at the gate depends on the LO chain's supply and on the process. In ``
 Sources of the figures
 ----------------------
 
-Every transistor figure in this datasheet comes from the sign-off run of commit 6b90bf9, extracted core, unless another run is named. That design had switches of 120 um, an 8.8 um LO coupling capacitor and the earlier loop B target, and its reduced netlist left out the capacitance of the nets between the switches and the CG devices. The README gives the figures of the present design from its own sign-off run, and these tables are still to be brought to it. In that run the stacked core (LNA, switches and TIAs) is the drawn layout, extracted by Magic and reduced by ``make extract``, while the inductors, the reference, the replica and its two loops are simulated as schematics. The circuits are the same as at commit d29f20b. The sign-off's own table labels these rows "met on the schematic", although the netlist of every run holds the extracted core. The figures of the real-number model are given apart, under `Real-number model`_, with the runs that made them.
+Every transistor figure in this datasheet comes from the sign-off run of commit 6b90bf9, extracted core, unless another run is named. That design had switches of 120 um, an 8.8 um LO coupling capacitor and the earlier loop B target, and its reduced netlist left out the capacitance of the nets between the switches and the CG devices. Its extracted devices also carried pre_layout=0, which leaves out the kit's allowance for the gate's coupling to the contacts, so its gains and S11 are not those of the drawn core: with the allowance alone, a design of the same input network read 20.36 dB at tt and 18.80 dB at slow (design notes, "Layout allowance of the extracted devices"). None of these figures is final, and the LO driver, the input network and the replica's bias have changed since. The README gives the figures of the present design from its own sign-off run, and these tables are still to be brought to it. In that run the stacked core (LNA, switches and TIAs) is the drawn layout, extracted by Magic and reduced by ``make extract``, while the inductors, the reference, the replica and its two loops are simulated as schematics. The circuits are the same as at commit d29f20b. The sign-off's own table labels these rows "met on the schematic", although the netlist of every run holds the extracted core. The figures of the real-number model are given apart, under `Real-number model`_, with the runs that made them.
 
 The three corners are these:
 
@@ -420,7 +420,7 @@ With the 20 mV pp, 50 MHz square ripple on vdd the IF spectrum of the I output a
 Input match
 -----------
 
-S11 is taken with the LO held in one state at its running levels and the IF ports tied, so that node x sits at its running level. The input network (L_g = 11.5 nH, L_s = 0.45 nH and L_x = 4.6 nH) is tuned on the extracted core.
+S11 is taken with the LO held in one state at its running levels and the IF ports tied, so that node x sits at its running level. The input network of the present design (L_g = 12 nH, L_s = 0.35 nH and L_x = 3.8 nH) is tuned on the extracted core with the layout allowance; the curve below is of the earlier network (L_g = 11.5 nH, L_s = 0.45 nH and L_x = 4.6 nH) without it.
 
 .. figure:: s11.png
 

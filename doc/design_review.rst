@@ -171,3 +171,65 @@ The drawn core was reviewed again from its netlists, benches and waveforms, with
      - serious
      - not mended yet: the LO driver carries about half of it and the core the rest, whose devices are not yet found
      - row iq_gain_mismatch at tt and slow, listed in ``signoff/pending``
+
+Review of the honest figures, continued
+---------------------------------------
+
+The design as of commit 80e9345 was read again, netlist by netlist and bench by bench, and the chain was run on the extracted core with the kit's layout allowance at the corners, at the slow process hot and at the crossings, with .ci/run in a clean clone and the slow mismatch samples fitted again. Each finding below has its test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - the extracted devices carry pre_layout=0, and with the kit's allowance the chain reads 18.78 dB at slow and S11 -8.88 dB, two misses that the sign-off did not see
+     - serious
+     - ``make extract`` writes pre_layout=1 on every merged device; the 100 fF gate-source capacitor is removed and the input network sized again on the allowance (L_g = 12 nH, L_s = 0.35 nH with its ground return, L_x = 3.8 nH)
+     - tests of the reduction (pre_layout=1 on every merged device, also where Magic wrote 0), every row of both configurations on the reduced netlist, ``make fingers``
+   * - at ss, 85 C, 1.08 V, which no corner ran, the bench's LO driver can't settle within the pulse: 0.20 V pp at the gate, 13.19 dB with the allowance, off level 0.043 V
+     - serious
+     - the corner slow_hot of the locked limits; one inverter a phase (pmos 200/0.26 um, nmos 96/0.13 um), a 19 um coupling MIM and a 17 um shunt MIM at each gate, so the swing is 0.45 to 0.55 of the LO supply over the corners; v_lo diode of 80 um for the gate rating
+     - every row at slow_hot; the chain prints lo_swing and lo_supply_ma; the README's LO input table
+   * - the bench's driver was never held to the README's LO input requirement (1.5 ps of Q-less-I width, 2 ps of skew, 3 sigma)
+     - serious
+     - a bench of the driver into the core's switches over the mismatch seeds, with x held at 0.28 V and v_cg at 0.78 V, near their running levels, and v_lo from a copy of the v_lo diode
+     - rows lo_q_width and lo_q_skew at every locked corner (bench lo_drive)
+   * - the chain's tone measure reads one IF period with no ramp, while the IF outputs still drift when the window opens
+     - serious
+     - each tone fitted by least squares with a level, a ramp, the IF's harmonics and the LO's harmonics; the window is 100 to 300 ns, two IF periods, and the ramp of each output is printed
+     - tests of the fit (a tone on a ramp of each sign, harmonics, too short a window), row bias_settled
+   * - I/Q gain mismatch at the slow corner reads -0.583 to +0.626 dB against 0.5 dB (3 sigma, ripple on)
+     - serious
+     - MISMATCH_FIX
+     - rows iq_gain_mismatch and iq_phase_mismatch at tt and slow
+   * - ``make crossings`` left out six combinations of process, supply and temperature and lob1:0 = 11 at full gain, and ran its crossings one after another
+     - minor
+     - every combination that no locked corner runs, the passives against the process, the supply alone at tt and lob1:0 = 11 at both gain settings, side by side on one thread each; each missed row is printed and a run that fails fails the target
+     - ``make crossings``, the table under "Crossings" in the design notes
+   * - on the new LO drive the CG devices keep 25 mV at ff, 85 C, 1.08 V and 48.7 mV at tt, 85 C, 1.08 V, against 50 mV
+     - minor
+     - loop A's reference drop 5 % lower and loop B's target clamped harder when hot
+     - rows cg_headroom_fast_low and cg_headroom_hot_low (new), ``make crossings``
+   * - the stability bench and the model's block decks kept the input network of the earlier design in their copies of the front end, and the stability bench stopped at ss, 85 C, 1.32 V
+     - minor
+     - the copies carry rx_frontend's values
+     - tests/test_frontend_copies.py
+   * - v_lo drifts by 6.5 mV across the chain's window at ss, -20 C, 1.32 V with lob1:0 = 11, the gate rating's run, which no row held
+     - minor
+     - not mended yet
+     - row bias_settled_lob11 (new), listed in ``signoff/pending``
+   * - the stack current is 1.04 to 1.09 times 16 times the replica's, which the README did not state
+     - minor
+     - the tracking is stated in the README
+     - the chain prints i_stack_ma and i_replica16_ma
+   * - the pending item ci_time held CI to a 2-core budget, while CI runs on 8 cores with 100 minutes
+     - minor
+     - CI_FIX
+     - the README's CPU table from the sign-off run
+   * - every bench returns L_s to an ideal ground, while each 0.1 nH of return adds about 13 ohm to the input's real part
+     - minor
+     - the README's port table and its note say that L_s includes the ground return and what a longer return costs
+     - the README

@@ -22,7 +22,7 @@ LO pulses shortened by the buffers
    The inverter buffers shorten each pulse by about 20 ps, which left a gap between phases. Node x then dipped to 0.195 V at every edge and v_cg had to sit higher. Each ideal pulse in the bench's LO driver is one edge wider than 25 %, which raised the minimum of x to 0.27 V and lowered v_cg at the slow corner from 0.913 to 0.876 V.
 
 LO driver too weak
-   Buffers of 2/4 um and then 8/16 um gave only 0.60 V pp at the switch gate at the slow corner. The final buffers give 0.82 to 0.89 V pp across the corners.
+   Buffers of 2/4 um and then 8/16 um gave only 0.60 V pp at the switch gate at the slow corner. The buffers of the first cut gave 0.82 to 0.89 V pp across the corners, before the coupling capacitor was sized for the gate rating; the driver of the present design is under "LO drive at the slow process and 85 C".
 
 Gain switch too resistive
    A 40 um PMOS in the low-gain branch has about 51 ohm on-resistance, which left a 5.3 dB gain step. It is 120 um (17 ohm) in series with 383 ohm of rsil. The step is 5.6 dB rather than 6 dB because halving R_L also moves the IF pole from 36 to 72 MHz.
@@ -41,6 +41,78 @@ Compression lost at node x at the slow corner
 
 Room at the low-supply crossings
    The switch off level missed 0.1 V at ff and tt, 85 C, 1.08 V, at ss, -20 C, 1.08 V with bcs passives and at tt with lob1:0 = 11, the LNA kept 45 mV at ss, -20 C, 1.08 V with bcs passives, and the CG devices 38 mV at ff, 85 C, 1.08 V (27.5 mV with the ripple on). v_lo follows the replica's x + V_th while the gate swing follows the supply, and loop B's target rose 95 mV from slow to fast, which starved the CG devices in their off phase when hot. The wider switches now drop about 35 mV less than the replica's switch, which lifts the stack's x over the replica's, the v_lo diode is 50 um instead of 40 um (about 10 mV lower), and the target divider (42 and 39 kohm) lets the target diode clamp when hot, so the target rises 68 mV from slow to fast. The off level now reads 0.117 V at ff, 85 C, 1.08 V and 0.105 V at ss, -20 C, 1.08 V with bcs passives, and 0.0999 V at tt, 85 C, 1.08 V, a miss that is listed. The LNA keeps 64 mV and the CG devices 67 mV at those crossings. The gate peak at ss, -20 C, 1.32 V with lob1:0 = 11 rose from 1.447 V to 1.477 V, which leaves 23 mV of the 1.5 V rating, because the off level and the gate peak trade against each other through the coupling capacitor.
+
+LO drive at the slow process and 85 C
+   At ss, 85 C and 1.08 V, a corner that no run held until the locked limits added slow_hot, the bench's driver of two inverters (l = 0.3 and 0.26 um) could not settle within the 100 ps pulse. Its output peaked at 0.67 V of 1.08 V, the swing at the switch gate fell to 0.20 V pp, and with the layout allowance the chain read 13.19 dB and an off level of 0.043 V (review of commit 80e9345). Wider stages did not mend it (0.28 V pp at twice and 0.34 V pp at four times the width, pre_layout=1), because the long devices' slew set the swing, while both stages at l = 0.13 um gave 0.58 V pp. The driver is now one inverter a phase, so that each edge passes one device: a PMOS of 200 um at l = 0.26 um, which starts the pulse, and an NMOS of 96 um at l = 0.13 um, which ends it. The PMOS keeps the longer length because the kit's 2 nm length sigma moves its drive by 0.55 % there against 1.7 to 2.2 % at 0.13 um, and the NMOS moves 0.3 % at either length. The source phases are low while their pulse is on, and their duty is 0.288 because the inverter shortens each pulse by about 15 ps. A 19 um cap_cmim couples each phase, and a 17 um cap_cmim shunts each gate to vss. The gate's capacitance grows with its overdrive and the process while the coupling MIM follows the cap corner, so the coupling alone gave 0.42 to 0.55 of the LO supply over the corners, and the shunt, which follows the same corner, holds the swing within 10 % of its tt fraction. The v_lo diode is 80 um (16 fingers) instead of 50 um, about 25 mV lower, for the gate rating on the larger swing. Chain runs without mismatch on the design of commit d90c05f (``signoff sim signoff/rx.toml chain --samples 0``, one corner a run) read:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Gain, I / Q
+        - Swing over the LO supply
+        - On / off level
+        - Off level under x + V_th
+        - LO supply current
+      * - tt
+        - 23.84 / 23.83 dB
+        - 0.504
+        - 1.121 / 0.516 V
+        - 0.234 V
+        - 7.30 mA
+      * - slow
+        - 23.09 / 23.09 dB
+        - 0.552
+        - 1.160 / 0.564 V
+        - 0.224 V
+        - 6.84 mA
+      * - slow_hot
+        - 25.47 / 25.47 dB
+        - 0.542
+        - 1.150 / 0.564 V
+        - 0.238 V
+        - 6.74 mA
+      * - fast
+        - 24.50 / 24.50 dB
+        - 0.455
+        - 1.066 / 0.466 V
+        - 0.230 V
+        - 7.81 mA
+
+   At ss, -20 C, 1.32 V with lob1:0 = 11 the gate peak reads 1.430 V against the 1.5 V rating (1.477 V before), and the off level 0.170 V. The LO supply current is what the SoC's LO chain pays to drive the four gates through the divider. An estimate from the sizes, not a run, gives about 0.6 pF a phase (the coupling MIM in series with the gate and the shunt, and the inverter's own drains) swung over the LO supply at 2.43 GHz, about 7 mA for the four phases at 1.2 V.
+
+CG room at 85 C and 1.08 V
+   On the new LO drive the CG devices kept 25.0 mV at ff, 85 C, 1.08 V and 48.7 mV at tt, 85 C, 1.08 V, against 50 mV. Their least room falls at the end of a device's off phase, when the off device has pulled its source up towards v_cg less V_th and the switch's turn-on edge kicks it up through the gate-drain overlap, and the larger swing kicks it further. Four changes of the replica were run side by side at both crossings (scratch copies of the working tree before commit d90c05f, one chain run each):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - CG room, ff / tt, 85 C, 1.08 V
+        - LNA room, ff / tt
+        - Gain at tt, 85 C, 1.08 V
+      * - none
+        - 25.0 / 48.7 mV
+        - 84.6 / 91.8 mV
+        - 24.97 dB
+      * - loop B's clamp resistor 33 instead of 42 kohm (target about 15 mV lower when hot)
+        - 41.4 / 62.6 mV
+        - 69.1 / 78.8 mV
+        - 24.95 dB
+      * - loop A's reference drop 5 % lower (about 4 % less current)
+        - 43.7 / 67.0 mV
+        - 87.4 / 94.3 mV
+        - 24.86 dB
+      * - both
+        - 60.0 / 80.8 mV
+        - 71.9 / 81.3 mV
+        - 24.84 dB
+      * - clamp resistor 28 kohm alone
+        - 52.3 / 71.8 mV
+        - 58.8 / 70.2 mV
+        - 24.91 dB
+
+   Both changes together are kept, because the clamp alone would take the LNA's room at ff, 85 C, 1.08 V towards its own 50 mV. The stack current at tt is now 3.00 mA (3.13 mA before) and the gain at tt 23.84 dB (23.99 dB). The row cg_headroom_hot_low holds the tt, 85 C, 1.08 V crossing, which only ``make crossings`` ran before.
 
 Bias
 ----
@@ -153,6 +225,12 @@ CG headroom of one device
 
 Held LO levels above the running ones
    The held-LO benches (s11, noise, stability, startup) held the on level at 0.52 of vdd, while the running chain measures a gate swing of 0.462 of vdd at tt, 0.420 at slow and 0.421 at fast, so the held on level was 68 to 103 mV too high. Each of these decks now runs the bench's LO driver for 20 ns first, with the held sources open, takes the swing over the last 10 ns (it settles within 10 ns, 0.4625 over 10 to 20 ns and 20 to 40 ns alike at tt), prints it as lo_swing and holds that swing. The start-up bench takes the bias for that run from the end of a first ramp run, because a plain operating point at the full supply fails at the slow corner. In ``signoff sim`` runs before and after the change on the design of commit 0bc62e2, S11 moved from -20.84 to -21.52 dB at slow, the least phase margin at slow by less than 0.1 degree and the start-up times at slow and tt by less than 0.01 us. S11 at fast reads -15.02 dB.
+
+Copies of the front end in the benches
+   The stability bench and the model's block decks repeat rx_frontend's instances, to open a loop or to cut the chain into blocks. When the input network was sized again on the layout allowance (L_g = 12 nH, L_s = 0.35 nH, L_x = 3.8 nH), these copies kept L_g = 11.5 nH, L_s = 0.45 nH and L_x = 4.6 nH, and the stability bench at ss, 85 C, 1.32 V stopped with "timestep too small" in its running pre-run (``make crossings`` on the design of commit d90c05f). The copies now carry rx_frontend's values, the same bench there reads 91.5 degrees, and tests/test_frontend_copies.py holds every copy's DC blocks and inductors to rx_frontend's.
+
+Tone fitted with a level and a ramp
+   The chain's measure read each IF tone over one IF period with no ramp term, while the IF outputs still drifted when the window opened: in the slow mismatch samples the differential Q output moved by up to 0.35 mV across the window against a tone of about 4.6 mV. Each tone is now fitted by least squares together with a level and a ramp (benches/ifmeasure.py, ``fit``), the IF's second and third harmonics and the LO's first four harmonics are fitted beside it, and the chain prints the ramp of each output (if_ramp_i_mv, if_ramp_q_mv). One IF period can't tell a ramp from the IF's harmonics, so the chain's window is now 100 to 300 ns, two IF periods, and the measure refuses a window of less than two. The loops settle with a time constant of about 90 ns after the LO starts (loop A's current and v_cg move until about 300 ns), which a smaller v_cg filter resistor (2.5 kohm), a smaller reference capacitor (0.6 pF) and half of ota_n's Miller capacitor did not shorten in scratch runs. bias_drift_mv, from the two halves of the window, read 0.88, 1.86 and 1.33 mV at slow over 50 to 150, 50 to 250 and 100 to 300 ns, and 1.12, 1.26 and 1.08 mV at tt. The tests hold a tone on a ramp of each sign with known answers.
 
 Sign-off CPU time
    The transient benches spend 86 % of their CPU time evaluating the device models (ngspice's load time), and their time step is set by the error control at the LO edges, with a third of all steps rejected. Runs of the first 60 ns of the chain at tt on the extracted core showed which options move the step count. A larger maximum step, more iterations per step (itl4), a looser abstol or vntol and a higher integration order left it unchanged. Each attempt that did move it was held to the rule that a figure moves by less than a tenth of its margin.
@@ -481,7 +559,7 @@ Each figure of the front end moved as below from the schematic of the core to th
      - 1.195 / 1.113 / 1.178 V
      - 1.244 / 1.155 / 1.229 V
 
-The input network (L_g = 11.5 nH, L_s = 0.45 nH) was tuned on the extracted core, whose gate, source and node x carry wiring and finger capacitance that the bare schematic lacks (27, 51 and 123 fF on the first drawing). On the schematic the input is therefore off its match, S11 misses at the slow corner and the gain is 2.8 to 3.9 dB lower. The bias blocks are not drawn, so power, start-up and the loops' phase margins barely move.
+The input network (then L_g = 11.5 nH, L_s = 0.45 nH, on the extracted devices without the layout allowance) was tuned on the extracted core, whose gate, source and node x carry wiring and finger capacitance that the bare schematic lacks (27, 51 and 123 fF on the first drawing). On the schematic the input is therefore off its match, S11 misses at the slow corner and the gain is 2.8 to 3.9 dB lower. The bias blocks are not drawn, so power, start-up and the loops' phase margins barely move.
 
 Load capacitors over the MIM area limit
    A 10 pF cap_cmim is 81.5 um square, and the kit's DRC allows at most 5625 um² of MIM in one device (rule MIM.g). Each load is drawn as two 57.63 um plates in parallel, which have the same area. The sign-off's LVS merges parallel MIMs by area, so the schematic keeps one device.
@@ -527,10 +605,10 @@ Nets that only transistors reach
    The reduction first decided which nets were floating from the lines left after the transistors had been taken out, so a net that only transistors reach was taken as floating. These are s_ip, s_qp, s_in and s_qn between the switch quad and the CG quad, with 177.3, 177.0, 173.0 and 171.4 fF. The star-mesh transform removed them and spread their charge into couplings that do not exist (about 15.7 fF from if_ip to vss and 10.9 fF from x to vss), and the reduced netlist kept 1222 of Magic's 2175 fF. Every element but the capacitors and Magic's 1e15 ohm float resistors now reaches its nets, so every named net keeps its extracted total and 1688 fF are kept, the rest being the charge of the dummy resistor segments that the transform shares exactly. The chain then read 24.85 / 24.84 dB at tt and 23.96 / 24.01 dB at slow against 24.87 / 24.86 and 24.06 / 24.06 dB before (runs of the reduction alone, design of commit 0bc62e2).
 
 Layout allowance of the extracted devices
-   The kit's MOS subcircuits take pre_layout, 1 by default, which widens the overlap by 9 nm a side on the NMOS (8.85 nm on the PMOS) and lengthens the charge length by 20 nm (30 nm), to stand for the coupling of the gate to the contacts and the first metal inside a device. It changes no DC parameter, so V_GS and g_m stay the same, and the LNA device's gate capacitance grows from 214.2 to 312.7 fF. The netlist that Magic writes passes pre_layout=0 on every device. Magic's rules extract the first metal over and beside the gate fingers but no coupling of a contact, so pre_layout=0 leaves out most of what the allowance stands for (Magic gives the LNA gate 2.65 fF to x and 6.60 fF to src, wiring included), while pre_layout=1 counts at most those few femtofarads twice. The extracted devices should therefore carry pre_layout=1. The input network and the LO swing were tuned with pre_layout=0, and with pre_layout=1 alone the chain reads 20.36 dB at tt and 18.80 dB at slow, S11 -8.37 dB at slow and the switch off level 0.087 V at slow. Retuning only the input network (L_g = 9.5 nH, L_s = 0.6 nH, L_x = 4.1 nH, scratch runs on the design of commit 0064836) gave S11 of -21.8, -20.5 and -17.9 dB and a gain of 22.67, 21.29 and about 22 dB at tt, slow and fast, but the running gate swing fell from 0.46 to 0.39 of vdd at tt and from 0.42 to 0.35 at slow, because the switch gates carry the added overlap, and the off level at slow stayed at 0.088 V. The change waits for the LO coupling and the switch bias to be sized again, and the sign-off still simulates the extracted core with pre_layout=0. It is listed in ``signoff/pending``.
+   The kit's MOS subcircuits take pre_layout, 1 by default, which widens the overlap by 9 nm a side on the NMOS (8.85 nm on the PMOS) and lengthens the charge length by 20 nm (30 nm), to stand for the coupling of the gate to the contacts and the first metal inside a device. It changes no DC parameter, so V_GS and g_m stay the same, and the LNA device's gate capacitance grows from 214.2 to 312.7 fF. The netlist that Magic writes passes pre_layout=0 on every device. Magic's rules extract the first metal over and beside the gate fingers but no coupling of a contact, so pre_layout=0 leaves out most of what the allowance stands for (Magic gives the LNA gate 2.65 fF to x and 6.60 fF to src, wiring included), while pre_layout=1 counts at most those few femtofarads twice. The extracted devices should therefore carry pre_layout=1. The input network and the LO swing were tuned with pre_layout=0, and with pre_layout=1 alone the chain reads 20.36 dB at tt and 18.80 dB at slow, S11 -8.37 dB at slow and the switch off level 0.087 V at slow. Retuning only the input network (L_g = 9.5 nH, L_s = 0.6 nH, L_x = 4.1 nH, scratch runs on the design of commit 0064836) gave S11 of -21.8, -20.5 and -17.9 dB and a gain of 22.67, 21.29 and about 22 dB at tt, slow and fast, but the running gate swing fell from 0.46 to 0.39 of vdd at tt and from 0.42 to 0.35 at slow, because the switch gates carry the added overlap, and the off level at slow stayed at 0.088 V. ``make extract`` now writes pre_layout=1 on every device that it merges (layout/reduce.py, with a test that holds it), so both sign-off configurations simulate the extracted core with the kit's allowance. On the allowance the 100 fF gate-source capacitor beside the LNA gate, about the size of the allowance itself, was removed from the core, and a held-state sweep on the extracted core chose L_g = 12 nH, L_s = 0.35 nH (its ground return included) and L_x = 3.8 nH. Scratch runs with the bench's driver at l = 0.13 um read S11 of -19.8, -19.6, -18.7 and -19.9 dB, a least gain of 24.13, 23.42, 26.36 and 24.80 dB and NF of 4.17, 3.28, 3.46 and 4.97 dB at tt, slow, slow_hot and fast, and S11 at most -19.2 dB at the crossings. The LO drive was sized again for the allowance on the switch gates (see "LO drive at the slow process and 85 C").
 
 Input match moved by the drawn core
-   With the schematic's L_g = 9.5 nH and L_s = 0.6 nH the extracted core gave S11 = -8.0 dB at tt, over the limit, because the drawn gate, source and node x carry more capacitance than the estimates (23 to 51 fF against 15 fF). A held-state sweep of L_g, L_s and L_x on the extracted core chose L_g = 11.5 nH and L_s = 0.45 nH, and L_x stays at 4.6 nH. S11 is now -15.1 dB at the fast corner and the chain's gain at tt 24.7 dB.
+   With the schematic's L_g = 9.5 nH and L_s = 0.6 nH the extracted core gave S11 = -8.0 dB at tt, over the limit, because the drawn gate, source and node x carry more capacitance than the estimates (23 to 51 fF against 15 fF). A held-state sweep of L_g, L_s and L_x on the extracted core chose L_g = 11.5 nH and L_s = 0.45 nH, and L_x stays at 4.6 nH. S11 is now -15.1 dB at the fast corner and the chain's gain at tt 24.7 dB. Those figures were taken with pre_layout=0 on the extracted devices; the network of the present design is under "Layout allowance of the extracted devices".
 
 Core resized after the first drawing
    The switches grew to 120 um and the CG devices to 640 um for the gate rating and for the room at the fast corner (see above). The quads moved to a 20 um column pitch, and the low-gain switches keep their own 16 um pitch, because on the quads' pitch their row ran past the h and gain tracks and left a switch unconnected (LVS found one PMOS gate off the gain net) and a via outside its metal4 end (M4.c1).

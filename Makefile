@@ -17,6 +17,10 @@ CROSSINGS = ss_cold_high ss_hot_high tt_cold_low tt_hot_low tt_cold_high tt_hot_
   ff_cold_low ff_hot_low ff_cold_high tt_low tt_high ss_bcs ff_wcs
 CROSSING_BENCHES = s11 stability startup
 CHAIN_PINS = --at ripple_vpp=0 --at gain=1 --at lob1=0 --at lob0=0
+# the supply and temperature of a crossing, pinned as well, because a row that names a supply or a
+# temperature of its own would otherwise add a run at that condition under the crossing's name
+CROSSING_CONDITION = import sys, tomllib; corners = tomllib.load(open("benches/crossings.toml", "rb"))["corner"]; \
+  c = [c for c in corners if c["name"] == sys.argv[1]][0]; print("--at vdd=%s --at temp=%s" % (c["vdd"], c["temp"]))
 
 all: test
 
@@ -67,7 +71,8 @@ crossings:
 
 crossing-%:
 	$(call crossing_run,$*,$*,$(CROSSING_BENCHES) --corner $* --samples 0 -j 1)
-	$(call crossing_run,$*,$*_chain,chain --corner $* --samples 0 -j 1 $(CHAIN_PINS))
+	$(PYTHON) -c '$(CROSSING_CONDITION)' $* > build/crossings/$*.pins
+	$(call crossing_run,$*,$*_chain,chain --corner $* --samples 0 -j 1 $(CHAIN_PINS) $$(cat build/crossings/$*.pins))
 
 crossing-tt_lob11_gain_%:
 	$(call crossing_run,tt_lob11_gain_$*,tt_lob11_gain_$*,chain --corner tt --samples 0 -j 1 --at ripple_vpp=0 \

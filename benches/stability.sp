@@ -5,6 +5,13 @@ sumstack bias loop gain and phase margin
 
 .param lo_swing=0.46 held=0
 
+* 1 Tohm from every node to ground, about 1 pA at 1 V, far below any bias current here. At ss, -20 C,
+* 1.32 V the operating point needed source stepping and named taps of the segmented gate resistors
+* as singular, and with the held copy present the running pre-run took 34 ms a time point (8 ms
+* without that copy) and ran for over 25 CPU minutes; with the shunts no node is singular and 3 ns
+* of the pre-run take 13 s.
+.option rshunt=1e12
+
 vdd vdd 0 {vdd}
 
 * These lines repeat the instances of rx_frontend twice, with loop A opened at the ota_n input in

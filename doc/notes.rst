@@ -120,6 +120,8 @@ Bias
 v_lo settling after the LO starts
    When the LO starts, the coupling capacitors pump their new charge into v_lo, and the switch gates leak while they are on. v_lo had about 20 kohm of source resistance on its 5 pF, so it fell by 30 mV with a time constant near 100 ns, and the chain's window opened before it had settled. The v_lo diode now runs at 30 uA behind a 1 kohm filter, and v_lo settles in about 10 ns. Its drift across the chain's window is 0.4 to 0.9 mV at the three corners and 3.4 mV at the slow process with 1.32 V and lob1:0 = 11, where the step resistors add to the source resistance. The row bias_settled holds it at the corners.
 
+   On the LO drive of commit d90c05f (one inverter a phase with a shunt capacitor at each gate) the drift at the slow process with 1.32 V, -20 C and lob1:0 = 11, the run of gate_rating_bulk, is 6.55 mV (v_lo 0.8324 V over 100 to 200 ns, 0.8258 V over 200 to 300 ns), and the row bias_settled_lob11 holds that run to the 2 mV of bias_settled. A run of the same chain with its window moved to 300 to 700 ns (``signoff sim signoff/rx.toml chain --corner slow --samples 0 --at vdd=1.32 --at temp=-20 --at lob1=1 --at lob0=1 --at ripple_vpp=0 --at window_start=300n --at window_stop=700n`` in a scratch clone of commit 9687b9b) read v_lo 0.8239 and 0.8236 V over its two halves, a drift of 0.35 mV. v_lo therefore settles from the LO's start with a time constant near 70 ns at this code, against about 25 ns at lob1:0 = 00: the two step resistors (about 1.3 and 2.7 kohm) triple the source resistance of the roughly 10 pF that v_lo carries (its 5 pF filter and the four gate networks behind their 5 kohm bias resistors). No fix has been tried yet. A smaller filter capacitor alone shortens the time constant less than it raises the start-up bump, by the estimate of these figures; a lower source resistance at the steps, such as steps in the diode's current density in place of series resistors, is the fix to try. The row is listed in ``signoff/pending``.
+
 Replica current raised by the v_lo diode
    The v_lo diode's current returns through the replica's LNA, so at 30 uA it raised the stack current by 10 %. Loop A's reference drop was lowered to match (12.4 kohm instead of 14 kohm at 20 uA).
 
@@ -269,6 +271,10 @@ Sign-off CPU time
       * - ideal LO edges of 80 ps in place of 40 ps
         - 25 % fewer steps
         - not run further, because it moves the pulse widths and the LO input requirement
+        - no
+      * - trtol = 14 in place of ngspice's 7, chain at tt with the ripple on, on the design of commit 9687b9b
+        - 399 s against 453 s, 12 % less, both runs side by side on a loaded machine
+        - I/Q phase 0.175 against 0.040 degree, spur -48.5 against -51.7 dBc, gain +0.008 dB; the phase moves by more than a tenth of the margin that the mismatch rows leave (about 1.2 degrees at tt)
         - no
 
    The sign-off therefore keeps gear integration at reltol = 1e-4 in every bench, and psrr's 19 runs took 489 of the 641 CPU minutes of the .ci/run of commit d29f20b.

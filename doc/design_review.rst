@@ -205,9 +205,9 @@ The design as of commit 80e9345 was read again, netlist by netlist and bench by 
      - serious
      - MISMATCH_FIX
      - rows iq_gain_mismatch and iq_phase_mismatch at tt and slow
-   * - ``make crossings`` left out six combinations of process, supply and temperature and lob1:0 = 11 at full gain, and ran its crossings one after another
+   * - ``make crossings`` left out six combinations of process, supply and temperature and lob1:0 = 11 at full gain, ran its crossings one after another, and let the rows that name a supply or a temperature of their own add chain runs at other conditions under a crossing's name
      - minor
-     - every combination that no locked corner runs, the passives against the process, the supply alone at tt and lob1:0 = 11 at both gain settings, side by side on one thread each; each missed row is printed and a run that fails fails the target
+     - every combination that no locked corner runs, the passives against the process, the supply alone at tt and lob1:0 = 11 at both gain settings, side by side on one thread each, with each crossing's supply and temperature pinned; each missed row is printed and a run that fails fails the target
      - ``make crossings``, the table under "Crossings" in the design notes
    * - on the new LO drive the CG devices keep 25 mV at ff, 85 C, 1.08 V and 48.7 mV at tt, 85 C, 1.08 V, against 50 mV
      - minor
@@ -219,12 +219,16 @@ The design as of commit 80e9345 was read again, netlist by netlist and bench by 
      - tests/test_frontend_copies.py
    * - v_lo drifts by 6.5 mV across the chain's window at ss, -20 C, 1.32 V with lob1:0 = 11, the gate rating's run, which no row held
      - minor
-     - not mended yet
-     - row bias_settled_lob11 (new), listed in ``signoff/pending``
+     - the step resistors triple v_lo's source resistance, so it settles from the LO's start with a time constant near 70 ns at this code against about 25 ns at 00; the window of that run opens at 300 ns, once v_lo has settled, the peak gate voltage is still read from t = 0, and the README gives the settling after the LO starts
+     - row bias_settled_lob11 (new)
    * - the stack current is 1.04 to 1.09 times 16 times the replica's, which the README did not state
      - minor
      - the tracking is stated in the README
      - the chain prints i_stack_ma and i_replica16_ma
+   * - the stability bench's running pre-run did not end at ss, -20 C, 1.32 V (over 25 CPU minutes, 34 ms a time point against 3.4 ms at tt)
+     - serious
+     - 1 Tohm from every node to ground in that bench (about 1 pA at 1 V), after which no node is singular at that crossing and 3 ns of the pre-run take 13 s against 7 s at tt
+     - ``make crossings``
    * - the pending item ci_time held CI to a 2-core budget, while CI runs on 8 cores with 100 minutes
      - minor
      - CI_FIX

@@ -11,7 +11,8 @@ NOMINAL = --at ripple_vpp=0 --at gain=1 --at lob1=0 --at lob0=0 --at vdd=1.2 --a
 
 # the crossings of benches/crossings.toml: every process, supply and temperature of the ranges
 # that no locked corner runs, the passives against the process, the supply alone at tt, and
-# lob1:0 = 11 at both gain settings; each runs once with every parameter pinned, side by side
+# lob1:0 = 11 at both gain settings (their window opening at 300 ns, once v_lo has settled at that
+# code, as in the gate rating's run); each runs once with every parameter pinned, side by side
 # on one thread each, and every failure is recorded before the target fails
 CROSSINGS = ss_cold_high ss_hot_high tt_cold_low tt_hot_low tt_cold_high tt_hot_high \
   ff_cold_low ff_hot_low ff_cold_high tt_low tt_high ss_bcs ff_wcs
@@ -53,12 +54,16 @@ signoff:
 	exit $$status
 
 # run NAME, OUT, then the arguments of signoff sim; records the run and each missed row in
-# build/crossings/NAME.status. A run that fails is recorded and the target fails at the end;
-# a missed row is printed, because the low gain setting misses the gain rows by design
+# build/crossings/NAME.status. signoff sim exits 1 both for a missed row and for a run that failed,
+# so a run counts as failed when the exit code is above 1, when its log lacks the closing line,
+# when a run printed a fault or when a row was not measured. A failed run fails the target at the
+# end; a missed row is printed, because the low gain setting misses the gain rows by design
 define crossing_run
-	signoff sim benches/crossings.toml $(3) --out build/crossings/$(2) > build/crossings/$(2).log 2>&1 \
-	  && echo "$(1) $(2): ran, $$(grep -c '^row .*, missed' build/crossings/$(2).log) rows missed" >> build/crossings/$(1).status \
-	  || echo "$(1) $(2): FAILED, see build/crossings/$(2).log" >> build/crossings/$(1).status
+	signoff sim benches/crossings.toml $(3) --out build/crossings/$(2) > build/crossings/$(2).log 2>&1; rc=$$?; \
+	if [ $$rc -le 1 ] && grep -q '^Not a sign-off' build/crossings/$(2).log \
+	  && ! grep -q '^row .*, not measured' build/crossings/$(2).log && ! grep -q 'runs failed\|; see ' build/crossings/$(2).log; then \
+	  echo "$(1) $(2): ran, $$(grep -c '^row .*, missed' build/crossings/$(2).log) rows missed" >> build/crossings/$(1).status; \
+	else echo "$(1) $(2): FAILED (exit $$rc), see build/crossings/$(2).log" >> build/crossings/$(1).status; fi
 	grep '^row .*, missed' build/crossings/$(2).log >> build/crossings/$(1).status || true
 endef
 
@@ -76,7 +81,7 @@ crossing-%:
 
 crossing-tt_lob11_gain_%:
 	$(call crossing_run,tt_lob11_gain_$*,tt_lob11_gain_$*,chain --corner tt --samples 0 -j 1 --at ripple_vpp=0 \
-	  --at gain=$(if $(filter low,$*),0,1) --at lob1=1 --at lob0=1 --at vdd=1.2 --at temp=27)
+	  --at gain=$(if $(filter low,$*),0,1) --at lob1=1 --at lob0=1 --at vdd=1.2 --at temp=27 --at window_start=3e-7 --at window_stop=5e-7)
 
 # the kit's gate capacitance of the LNA device, fingers merged and one by one, once
 fingers:

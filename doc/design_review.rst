@@ -203,7 +203,7 @@ The design as of commit 80e9345 was read again, netlist by netlist and bench by 
      - tests of the fit (a tone on a ramp of each sign, harmonics, too short a window), row bias_settled
    * - I/Q gain mismatch at the slow corner reads -0.583 to +0.626 dB against 0.5 dB (3 sigma, ripple on)
      - serious
-     - MISMATCH_FIX
+     - the bench's LO driver, which carried about half of it, is one inverter a phase with a long PMOS (l = 0.26 um, whose 2 nm length sigma moves its drive by 0.55 % against 1.7 to 2.2 % at 0.13 um) and a shunt capacitor at each gate; over the same 10 seeds with the ripple on the rows read -0.196 to +0.262 dB and -2.85 to +2.29 degrees at slow and -0.183 to +0.214 dB and -1.63 to +1.38 degrees at tt (mean and 3 sigma), so the phase keeps only 0.15 degree of margin at slow
      - rows iq_gain_mismatch and iq_phase_mismatch at tt and slow
    * - ``make crossings`` left out six combinations of process, supply and temperature and lob1:0 = 11 at full gain, ran its crossings one after another, and let the rows that name a supply or a temperature of their own add chain runs at other conditions under a crossing's name
      - minor

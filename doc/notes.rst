@@ -173,6 +173,9 @@ I/Q mismatch by device group
 
    A 3 sigma figure is the mean plus or minus three sample sigmas, as the sign-off states it. The driver's row is the run with the driver's mismatch off, every other row the run with only that group on (the low-gain group from seeds 1 to 9). Groups that hold no matched pair still read about 0.1 dB and 0.6 degree, which is the spread that any small disturbance of the run gives these figures.
 
+I/Q mismatch on the single-inverter LO drive
+   With the LO driven by one inverter a phase and a shunt capacitor at each gate (commit d90c05f) and the extracted core with the layout allowance, the mismatch rows were run as the sign-off runs them, 10 seeds with the 20 mV ripple on (``signoff sim signoff/rx.toml chain --corner slow --samples 10 --at ripple_vpp=0.02 --at gain=1 --at lob1=0 --at lob0=0``, and the same at tt with vdd = 1.2 and temp = 27 pinned, in a scratch clone of commit 9687b9b). Mean and 3 sigma: I/Q gain -0.183 to +0.214 dB at tt and -0.196 to +0.262 dB at slow, I/Q phase -1.63 to +1.38 degrees at tt and -2.85 to +2.29 degrees at slow. The gain now keeps 0.24 dB of margin at slow, against -0.583 to +0.626 dB before. The phase at slow keeps only 0.15 degree: its samples spread from -1.48 to +1.17 degrees, and the next change of the drawn core (the quads of R_L and C_L) must be judged against it. A first run of the slow samples with vdd = 1.2 and temp = 27 pinned by mistake (ss at 1.2 V and 27 C) read -2.04 to +1.74 degrees; it is not the slow corner and is not quoted elsewhere.
+
 Minimum-length devices on timing and splitting paths
    The kit's MOS mismatch includes a length sigma of 2 nm that does not shrink with area. At 0.13 um it moves the drive current of an sg13_lv PMOS by 2.2 % and of an NMOS by 0.3 %, and at 0.26 um by 0.65 % and 0.3 % (operating points at a gate voltage of 1.2 V). It also moves the gate voltage of a CG device at 3 mA by 1.7 mV at 0.13 um and by 0.35 mV at 0.26 um, because the reverse short-channel effect is steep near the minimum length. The first cut's driver inverters and CG devices were all at 0.13 um.
 
@@ -234,6 +237,9 @@ Copies of the front end in the benches
 Tone fitted with a level and a ramp
    The chain's measure read each IF tone over one IF period with no ramp term, while the IF outputs still drifted when the window opened: in the slow mismatch samples the differential Q output moved by up to 0.35 mV across the window against a tone of about 4.6 mV. Each tone is now fitted by least squares together with a level and a ramp (benches/ifmeasure.py, ``fit``), the IF's second and third harmonics and the LO's first four harmonics are fitted beside it, and the chain prints the ramp of each output (if_ramp_i_mv, if_ramp_q_mv). One IF period can't tell a ramp from the IF's harmonics, so the chain's window is now 100 to 300 ns, two IF periods, and the measure refuses a window of less than two. The loops settle with a time constant of about 90 ns after the LO starts (loop A's current and v_cg move until about 300 ns), which a smaller v_cg filter resistor (2.5 kohm), a smaller reference capacitor (0.6 pF) and half of ota_n's Miller capacitor did not shorten in scratch runs. bias_drift_mv, from the two halves of the window, read 0.88, 1.86 and 1.33 mV at slow over 50 to 150, 50 to 250 and 100 to 300 ns, and 1.12, 1.26 and 1.08 mV at tt. The tests hold a tone on a ramp of each sign with known answers.
 
+Stability pre-run at ss, -20 C, 1.32 V
+   In the first run of ``make crossings`` on the design of commit d90c05f the stability bench at ss, -20 C, 1.32 V did not end: its operating point needed source stepping and named taps of the segmented gate resistors as singular, and its running pre-run took 34 ms a time point against 3.4 ms at tt. It had run for over 25 CPU minutes when it was stopped. Scratch copies of its deck showed that the held copy of the front end causes it (without that copy a time point took 8 ms), and that 1 Tohm from every node to ground (``.option rshunt=1e12``, about 1 pA at 1 V) leaves no node singular and runs 3 ns of the pre-run in 13 s. The bench now carries that option; the crossing then read 89.7 degrees. ngspice has no limit on a run's count of time points, so such a run is found only by its time; ``signoff`` stops a bench run after its time limit (30 minutes unless the bench sets another) and fails it.
+
 Sign-off CPU time
    The transient benches spend 86 % of their CPU time evaluating the device models (ngspice's load time), and their time step is set by the error control at the LO edges, with a third of all steps rejected. Runs of the first 60 ns of the chain at tt on the extracted core showed which options move the step count. A larger maximum step, more iterations per step (itl4), a looser abstol or vntol and a higher integration order left it unchanged. Each attempt that did move it was held to the rule that a figure moves by less than a tenth of its margin.
 
@@ -291,7 +297,9 @@ ngspice quirks
 Crossings
 ---------
 
-``make crossings`` runs the s11, stability and startup benches and the chain (no ripple, gain = 1, lob1:0 = 00) once at each crossing of the ranges that the locked corners leave out, and the chain once more at tt with lob1:0 = 11 and gain = 0. Its corners are in ``benches/crossings.toml``. The figures below are from that target on 2026-12-23, on the design of commit d29f20b with the extracted core, and every run started. The target exits with an error, because some rows miss at these crossings.
+``make crossings`` runs the s11, stability and startup benches and the chain (no ripple, gain = 1, lob1:0 = 00) once at each combination of process, supply and temperature that no locked corner runs, at the passives against the process and at the supply alone at tt, and the chain once more at tt with lob1:0 = 11 at each gain setting. Its corners are in ``benches/crossings.toml``, and each crossing's supply and temperature are pinned. The figures below are from that target, run on 2026-12-24 with ``make crossings CORES=6`` in a clean clone of commit a0c4dd2, on the design of commit d90c05f with the extracted core and the kit's layout allowance. Every run ended. The target itself failed there, on the two lob1:0 = 11 runs: v_lo drifted by 5.3 mV across their window of 100 to 300 ns (see "v_lo settling after the LO starts" under Bias), and the target counted their missed rows as failed runs, because signoff sim exits 1 for both. Those two runs were made again with ``make -j 2 crossing-tt_lob11_gain_low crossing-tt_lob11_gain_high`` and the Makefile of the next commit, which opens their window at 300 ns, as the gate rating's run does, and tells a missed row from a failed run; their rows come from that second run.
+
+The gain is the least of I and Q, the I/Q pair is the gain and phase error, start is the slowest of the three ramps and the zero-current start, the swing is the running gate swing over the LO supply, and the chain time is the wall time of the chain run on one thread with six runs sharing eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -306,130 +314,208 @@ Crossings
      - CG room
      - Off level
      - Gate peak
+     - Swing
+     - Bias drift
+     - Chain time
    * - ss, -20 C, 1.32 V, wcs
-     - -20.3 dB
-     - 90.4 deg
+     - -20.6 dB
+     - 89.7 deg
+     - 0.97 us
+     - 23.14 dB
+     - 0.012 dB, 0.01 deg
+     - 108 mV
+     - 574 mV
+     - 0.249 V
+     - 1.358 V
+     - 0.514
+     - 0.87 mV
+     - 626 s
+   * - ss, 85 C, 1.32 V, wcs
+     - -18.4 dB
+     - 91.5 deg
+     - 0.84 us
+     - 25.72 dB
+     - 0.006 dB, 0.10 deg
+     - 121 mV
+     - 332 mV
+     - 0.271 V
+     - 1.354 V
+     - 0.515
+     - 1.54 mV
+     - 361 s
+   * - tt, -20 C, 1.08 V
+     - -17.1 dB
+     - 86.0 deg
      - 0.94 us
-     - 24.21 dB
-     - -0.005 dB, -0.07 deg
-     - 101 mV
-     - 563 mV
-     - 0.201 V
-     - 1.376 V
-   * - ff, 85 C, 1.08 V, bcs
-     - -14.9 dB
-     - 88.0 deg
-     - 0.41 us
-     - 22.47 dB
-     - -0.031 dB, -0.24 deg
-     - 58 mV
-     - 38 mV
-     - 0.066 V (missed)
-     - 1.093 V
-   * - tt, 27 C, 1.08 V
-     - -17.4 dB
-     - 87.8 deg
-     - 0.85 us
-     - 24.43 dB
-     - -0.049 dB, -0.16 deg
-     - 70 mV
-     - 188 mV
-     - 0.119 V
-     - 1.159 V
-   * - tt, 27 C, 1.32 V
-     - -17.0 dB
-     - 91.1 deg
-     - 0.64 us
-     - 24.78 dB
-     - -0.023 dB, -0.07 deg
-     - 105 mV
-     - 407 mV
-     - 0.188 V
-     - 1.303 V
-   * - ss, -20 C, 1.08 V, bcs
-     - -15.3 dB
-     - 81.8 deg
-     - 1.07 us
-     - 21.35 dB
-     - -0.036 dB, 0.00 deg
-     - 45 mV (missed)
-     - 334 mV
-     - 0.075 V (missed)
-     - 1.143 V
-   * - ff, 85 C, 1.32 V, wcs
-     - -19.0 dB
-     - 88.8 deg
-     - 0.55 us
-     - 26.55 dB
-     - 0.001 dB, -0.08 deg
-     - 110 mV
-     - 247 mV
-     - 0.192 V
-     - 1.271 V
-   * - tt, lob1:0 = 11, gain = 0
-     - 
-     - 
-     - 
-     - 18.11 dB (low gain)
-     - -0.007 dB, -0.16 deg
-     - 125 mV
-     - 456 mV
-     - 0.084 V (missed)
-     - 1.338 V
-
-The gain is the least of I and Q, and start is the slowest of the three ramps and the zero-current start. The low-gain setting halves R_L by design, so its 18.11 dB is not held to the 20 dB of the full-gain rows.
-
-On that design three crossings missed the switch_off_level row, which holds the off level of the switch gates at least 0.1 V below x + V_th at every corner. The swing at the gate follows the LO buffers' supply, while v_lo follows x + V_th, so at 1.08 V the off level sits only about 0.1 V under v_lo, and each lob step raises v_lo by about 35 mV. The plan sets the 0.1 V at ff, 1.32 V, 85 C, where the sign-off run reads 0.136 V at the fast corner and the crossing with wcs passives 0.192 V. The off switches still leave the I/Q figures within 0.05 dB and 0.25 degree at these crossings. At ss, -20 C, 1.08 V with bcs passives the LNA keeps 45 mV of V_DS over V_DSAT against the 50 mV that the lna_headroom rows ask. They were mended on the design of commit 817035e (see "Room at the low-supply crossings" under Signal path).
-
-On the design of commit 817035e the crossings were run again one by one with the commands of ``make crossings``, not as the target itself. The ss, -20 C, 1.32 V, the tt, 1.08 V and 1.32 V and the ff, 85 C, 1.32 V crossings ran on that circuit before the reduction kept the charge of the nets that only transistors reach, and every row held there (least LNA room 79 mV, least off level 0.156 V, highest gate peak 1.405 V, S11 at most -15.9 dB, phase margin at least 87.9 degrees, start-up at most 0.95 us). The crossings below ran on commit 817035e itself.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Crossing
-     - Gain
-     - I/Q
-     - LNA room
-     - CG room
-     - Off level
-     - Gate peak
-   * - ff, 85 C, 1.08 V, bcs
-     - 23.19 dB
-     - -0.026 dB, 0.03 deg
-     - 59 mV
-     - 67 mV
-     - 0.117 V
-     - 1.020 V
+     - 22.32 dB
+     - 0.005 dB, 0.07 deg
+     - 75 mV
+     - 315 mV
+     - 0.215 V
+     - 1.193 V
+     - 0.527
+     - 0.56 mV
+     - 504 s
    * - tt, 85 C, 1.08 V
-     - 22.33 dB
-     - -0.042 dB, -0.08 deg
-     - 61 mV
-     - 105 mV
-     - 0.0999 V (missed)
-     - 0.981 V
-   * - ss, -20 C, 1.08 V, bcs
-     - 21.48 dB
-     - -0.061 dB, -0.28 deg
+     - -22.0 dB
+     - 89.8 deg
+     - 0.70 us
+     - 24.84 dB
+     - 0.006 dB, -0.00 deg
+     - 81 mV
+     - 81 mV
+     - 0.227 V
+     - 1.177 V
+     - 0.519
+     - 0.77 mV
+     - 366 s
+   * - tt, -20 C, 1.32 V
+     - -17.4 dB
+     - 88.5 deg
+     - 0.70 us
+     - 22.41 dB
+     - 0.003 dB, 0.01 deg
+     - 92 mV
+     - 540 mV
+     - 0.236 V
+     - 1.280 V
+     - 0.485
+     - 0.59 mV
+     - 460 s
+   * - tt, 85 C, 1.32 V
+     - -22.1 dB
+     - 91.0 deg
+     - 0.47 us
+     - 25.21 dB
+     - 0.005 dB, 0.06 deg
+     - 101 mV
+     - 302 mV
+     - 0.256 V
+     - 1.271 V
+     - 0.486
+     - 0.96 mV
+     - 384 s
+   * - ff, -20 C, 1.08 V, bcs
+     - -14.8 dB
+     - 84.8 deg
+     - 0.65 us
+     - 21.56 dB
+     - 0.002 dB, 0.02 deg
      - 64 mV
-     - 345 mV
-     - 0.105 V
-     - 1.068 V
-   * - tt, lob1:0 = 11, gain = 1
-     - 22.71 dB
-     - -0.007 dB, -0.13 deg
-     - 111 mV
-     - 331 mV
-     - 0.125 V
-     - 1.331 V
-   * - tt, lob1:0 = 11, gain = 0
-     - 17.59 dB (low gain)
-     - -0.003 dB, -0.15 deg
-     - 117 mV
-     - 477 mV
-     - 0.132 V
-     - 1.331 V
+     - 299 mV
+     - 0.190 V
+     - 1.114 V
+     - 0.491
+     - 0.73 mV
+     - 423 s
+   * - ff, 85 C, 1.08 V, bcs
+     - -19.8 dB
+     - 88.3 deg
+     - 0.43 us
+     - 24.07 dB
+     - -0.002 dB, 0.03 deg
+     - 72 mV
+     - 60 mV
+     - 0.202 V
+     - 1.104 V
+     - 0.485
+     - 0.49 mV
+     - 352 s
+   * - ff, -20 C, 1.32 V, bcs
+     - -14.9 dB
+     - 86.9 deg
+     - 0.50 us
+     - 21.53 dB
+     - -0.001 dB, -0.00 deg
+     - 80 mV
+     - 524 mV
+     - 0.209 V
+     - 1.197 V
+     - 0.452
+     - 0.76 mV
+     - 502 s
+   * - tt, 27 C, 1.08 V
+     - -20.1 dB
+     - 88.2 deg
+     - 0.87 us
+     - 23.65 dB
+     - 0.004 dB, 0.02 deg
+     - 79 mV
+     - 212 mV
+     - 0.221 V
+     - 1.189 V
+     - 0.523
+     - 0.59 mV
+     - 351 s
+   * - tt, 27 C, 1.32 V
+     - -20.5 dB
+     - 90.9 deg
+     - 0.66 us
+     - 23.92 dB
+     - 0.005 dB, 0.01 deg
+     - 98 mV
+     - 436 mV
+     - 0.246 V
+     - 1.279 V
+     - 0.486
+     - 0.71 mV
+     - 423 s
+   * - ss, -20 C, 1.08 V, bcs
+     - -20.2 dB
+     - 81.7 deg
+     - 1.09 us
+     - 22.35 dB
+     - 0.002 dB, 0.02 deg
+     - 86 mV
+     - 330 mV
+     - 0.205 V
+     - 1.254 V
+     - 0.530
+     - 0.83 mV
+     - 450 s
+   * - ff, 85 C, 1.32 V, wcs
+     - -20.2 dB
+     - 89.3 deg
+     - 0.54 us
+     - 24.99 dB
+     - -0.004 dB, 0.04 deg
+     - 93 mV
+     - 296 mV
+     - 0.263 V
+     - 1.202 V
+     - 0.484
+     - 1.59 mV
+     - 355 s
+   * - tt, 27 C, 1.2 V, lob1:0 = 11, gain = 0
+     - --
+     - --
+     - --
+     - 17.99 dB
+     - 0.000 dB, 0.05 deg
+     - 119 mV
+     - 483 mV
+     - 0.149 V
+     - 1.328 V
+     - 0.495
+     - 0.29 mV
+     - 763 s
+   * - tt, 27 C, 1.2 V, lob1:0 = 11, gain = 1
+     - --
+     - --
+     - --
+     - 23.09 dB
+     - -0.002 dB, -0.03 deg
+     - 114 mV
+     - 340 mV
+     - 0.142 V
+     - 1.328 V
+     - 0.494
+     - 0.29 mV
+     - 780 s
 
-The tt, 85 C, 1.08 V crossing was added to ``make crossings`` after a chain run there read an off level of 0.062 V on the design before the switches were doubled. It now misses by 0.1 mV and is held by the row switch_off_level_hot_low, which is listed in ``signoff/pending``. The S11, stability and start-up benches of ``make crossings`` were not run again on commit 817035e.
+No row of the rx configuration misses at any crossing, except that the low-gain setting misses chain_tt, chain_ripple, cg_i and cg_q (17.99 dB): it halves R_L by design, and the full-gain rows do not hold it. The least margins are the CG devices' room at ff, 85 C, 1.08 V (60 mV against 50 mV, row cg_headroom_fast_low), the LNA's room at ff, -20 C, 1.08 V (64 mV against 50 mV), the off level at tt with lob1:0 = 11 (0.142 V against 0.1 V), S11 at ff, -20 C (-14.8 dB against -9 dB) and the highest gate peak at ss, -20 C, 1.32 V (1.358 V against 1.5 V; the gate rating's run at lob1:0 = 11 reads 1.430 V).
+
+The crossings of earlier designs found the misses that the rows switch_off_level_hot_low, lna_headroom_fast_low, cg_headroom_fast_low and cg_headroom_hot_low now hold, and their tables are in the history of this file (commits d29f20b and 817035e). The stability bench did not end at ss, -20 C, 1.32 V on the first run of this target; see "Stability pre-run at ss, -20 C, 1.32 V" under Benches.
 
 Drawn core
 ----------

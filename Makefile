@@ -7,7 +7,7 @@ CORES ?= $(shell nproc)
 # every parameter of every chain row at its nominal value, so the nominal chain runs once
 NOMINAL = --at ripple_vpp=0 --at gain=1 --at lob1=0 --at lob0=0 --at vdd=1.2 --at temp=27
 
-.PHONY: all chain sim test signoff crossings fingers clean
+.PHONY: all chain sim test signoff ci crossings fingers clean
 
 # the crossings of benches/crossings.toml: every process, supply and temperature of the ranges
 # that no locked corner runs, the passives against the process, the supply alone at tt, and
@@ -50,6 +50,27 @@ signoff:
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; cat build/signoff_$$name.log; \
 	  test "$$(cat build/signoff_$$name.status 2>/dev/null)" = 0 || status=1; \
+	done; \
+	exit $$status
+
+# what CI runs within its two hours on 8 cores: the drawn core's whole sign-off, the lock check of the
+# receiver's, and every row of every bench of the receiver at every corner without the mismatch
+# samples, side by side. The mismatch samples of the chain, psrr and lo_drive benches and the
+# receiver's planted faults are left to make signoff, which takes about two hours on 8 cores (see
+# ci_time in signoff/pending)
+CI_BENCHES = chain s11 noise compression psrr power startup stability lo_drive model
+
+ci: extract
+	rm -rf build/ci_rx && mkdir -p build
+	( signoff run signoff/rx_core.toml -j 2 > build/ci_rx_core.log 2>&1; echo $$? > build/ci_rx_core.status ) & \
+	( signoff run signoff/rx.toml --only lock > build/ci_rx_lock.log 2>&1; echo $$? > build/ci_rx_lock.status ) & \
+	( signoff sim signoff/rx.toml $(CI_BENCHES) --samples 0 -j $(CORES) --out build/ci_rx > build/ci_rx_rows.log 2>&1; \
+	  echo $$? > build/ci_rx_rows.status ) & \
+	wait
+	status=0; \
+	for name in rx_core rx_lock rx_rows; do \
+	  echo "== $$name"; cat build/ci_$$name.log; \
+	  test "$$(cat build/ci_$$name.status 2>/dev/null)" = 0 || { echo "== $$name failed"; status=1; }; \
 	done; \
 	exit $$status
 

@@ -83,17 +83,22 @@ The crossings of the ranges that the corners leave out are run by `make crossing
 
 ## LO input
 
-The IP takes its four LO phases at the switch gates and biases them at v_lo inside, so each phase must reach its gate through a series capacitor. The testbench's LO driver stands for the SoC's LO chain: 25 % phases with 40 ps edges, a first inverter of 32/16 um at l = 0.3 um and an output inverter of 64/32 um at l = 0.26 um on the 1.2 V rail, and a cap_cmim of 13 by 13 um in series with each gate. The chain that drives the IP must meet the following.
+The IP takes its four LO phases at the switch gates and biases them at v_lo inside, so each phase must reach its gate through a series capacitor. The testbench's LO driver (`benches/lo_driver.sp`) stands for the SoC's LO chain: 25 % phases with 40 ps edges (0.288 of the period at the inverter's input, because the inverter shortens each pulse by about 15 ps), one inverter a phase (PMOS 200 um at l = 0.26 um, NMOS 96 um at l = 0.13 um) on the LO chain's own supply, a cap_cmim of 19 by 19 um in series with each gate, and a cap_cmim of 17 by 17 um from each gate to vss, which holds the swing within about 10 % of its typical fraction of the supply as the gate capacitance moves with the process. The chain that drives the IP must meet the following.
 
 | Parameter | Requirement |
 |---|---|
 | frequency | 2.40 to 2.48 GHz (2.43 GHz in the benches) |
 | phases | 0, 90, 180 and 270 degrees, each pulse about 25 % of the period |
-| swing at the switch gate | about 0.50 of the LO chain's supply at tt (0.60 V pp at 1.2 V) |
+| swing at the switch gate | 0.45 to 0.55 of the LO chain's supply, about 0.50 at tt (0.60 V pp at 1.2 V) |
 | width of the Q pulses less that of the I pulses | at most 1.5 ps (3 sigma) |
 | skew of the Q pulses against the I pulses | at most 2 ps (3 sigma) |
+| settling after the LO starts | the figures hold from 100 ns after the LO starts at lob1:0 = 00 (v_lo and v_cg then drift by less than 2 mV across the next 200 ns), and from 300 ns after at lob1:0 = 11, where v_lo settles with a time constant near 70 ns |
 
-Each picosecond of extra Q width moves the I/Q gain by -0.10 dB and the phase by 0.13 degree, and each picosecond of Q delay moves the phase by 0.48 degree (chain runs at tt on the extracted core, design of commit d29f20b, in the design notes under "LO driver"). The budget takes about a third of each I/Q row's limit. These sensitivities were not measured again after the switches were doubled and the coupling capacitor widened. The testbench's driver gives 0.60 V pp at tt, 0.39 V pp at the slow corner (1.08 V) and 0.61 V pp at the fast corner (1.32 V) at the gate (``signoff sim`` chain runs without mismatch on the design of commit 817035e). The I/Q gain mismatch at the slow corner misses its row, and the LO requirement for that corner is not yet restated (see ``signoff/pending``).
+The bench's driver holds the two timing rows itself: the rows lo_q_width and lo_q_skew run it into the core's switches over 10 mismatch seeds at every corner. What it gives at the gate, and what it draws from its supply, in the chain runs of the sign-off run named under Results:
+
+LO_TABLE
+
+Each picosecond of extra Q width moves the I/Q gain by -0.10 dB and the phase by 0.13 degree, and each picosecond of Q delay moves the phase by 0.48 degree (chain runs at tt on the extracted core, design of commit d29f20b, in the design notes under "LO driver"). The budget takes about a third of each I/Q row's limit. These sensitivities were not measured again on the present switches and LO drive.
 
 ## Sign-off
 

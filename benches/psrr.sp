@@ -5,9 +5,11 @@ Sumstack supply rejection: eight ripple tones from 1 to 20 MHz on vdd, LO runnin
 .param flo=2.43e9 ripple_peak=8m
 
 * The ripple shifts the bias by rectification, which takes about 200 ns to settle. The LO is held
-* idle for that time, because an idle LO costs the solver little, and then runs for 100 ns before
-* the window opens. The measure checks that v_lo has settled.
-.param idle=300n settle=100n window_start={idle+settle} window_stop={idle+settle+1u}
+* idle for that time, because an idle LO costs the solver little, and then runs for 300 ns before
+* the window opens. The measure checks that v_lo has settled. On the present LO drive v_lo settles
+* from the LO's start with a time constant near 60 ns: after 100 ns it was still 1.6 mV off at tt
+* and 2.9 mV at slow_hot, and the measure refused every run (run of commit 29588c4).
+.param idle=300n settle=300n window_start={idle+settle} window_stop={idle+settle+1u}
 
 * tones in series with the rail
 * Every tone makes whole periods in the 1 us window. Their phases keep the sum within 3.75 times

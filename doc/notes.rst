@@ -216,6 +216,9 @@ Transient tolerance
 Supply rejection read before the bias settled
    With the LO and the eight ripple tones both starting at t = 0, v_lo moved by 1.15 mV across a window opened at 100 ns (tt and mismatch samples 1 and 2), against the 0.3 mV that the measure allows, and with no ripple it did not move. The ripple shifts the bias by rectification, and that shift takes about 200 ns to settle. The bench now runs the ripple for 300 ns with the LO idle, which costs the solver little, then starts the LO and opens the 1 us window 100 ns later. At tt v_lo then moves by -0.095 mV across the window, and the rows read 54.4 dB at tt and 56.5 and 46.5 dB on mismatch samples 1 and 2 (``signoff sim signoff/rx.toml psrr --corner tt --samples 2`` in a scratch copy of the working tree on 2026-12-23).
 
+Supply rejection window on the present LO drive
+   In the ``.ci/run`` of commit 29588c4 the psrr measure refused every run it had finished (tt, slow, slow_hot, fast and tt samples 1 to 4): v_lo moved by -1.09 to -2.47 mV over the window against the 0.3 mV it allows, because on the one-inverter LO drive with its shunt capacitors v_lo still settles when the window opens 100 ns after the LO starts. A fit of v_lo with the eight tones and one exponential gives a time constant near 60 ns at tt and slow_hot, and 1.6 and 2.9 mV left at the window's start, so 200 ns more leaves about 0.06 and 0.10 mV. The LO now runs 300 ns before the window opens, which costs each psrr run about a sixth more. psrr rows on the present design come from the run named in the README.
+
 LO start as a step
    The first idle-LO bench switched the driver's phases on with a step at an eighth of a period. One phase is always partly on in a 25 % four-phase LO, so the step was 0.45 V, and on mismatch sample 1 the solver stopped there with "timestep too small". The phases now swell to their full level over about 1 ns before the start time, through a tanh envelope that is within 1e-5 of one from t = 0 in the benches that start the LO at once.
 

@@ -32,7 +32,7 @@ The 0.35 nH of L_s is the whole inductance from the LNA's source to the ground t
 
 ## Results
 
-Every figure below comes from the sign-off run of commit 29ba1cf (`.ci/run` in a clean clone with an empty HOME, 2026-12-23, 8 cores). In every run the core (lna, mixer_iq and tia_cg) is the drawn layout, extracted by Magic and reduced by `make extract`, and the inductors, the bias, the replica and the loops are their schematics. The extracted devices carry pre_layout=0 as Magic writes them, which leaves out the kit's allowance for the gate's coupling to the contacts; that is an open item (see `signoff/pending`). The sign-off's own table calls the rows "met on the schematic", although the netlist that each run simulated holds the extracted core. The model's figures come from the same run, at each corner, on the same extracted core. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
+Every figure below comes from `make ci` as `.ci/run` runs it, on commit 65989fc in a clean clone with an empty HOME (2026-12-24, 8 cores): every row of every receiver bench at the four corners without mismatch samples. In every run the core (lna, mixer_iq and tia_cg) is the drawn layout, extracted by Magic and reduced by `make extract`, with the kit's layout allowance (pre_layout=1) on every merged device, and the inductors, the bias, the replica and the loops are their schematics. The sign-off's own lines call the rows "met on the schematic", although the netlist that each run simulated holds the extracted core. The mismatch rows of the chain come from the whole sign-off run of commit 29588c4 (`.ci/run` of that commit in a clean clone, the same circuit and chain bench), which was stopped once it was clear that it would not end within CI's time; psrr_mismatch and the receiver's planted faults were not run on this design (see ci_time in `signoff/pending`). Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs), slow_hot (ss, 1.08 V, 85 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
 
 | Row | Limit | Typical | Worst (corner) | Status |
 |---|---|---|---|---|
@@ -96,7 +96,14 @@ The IP takes its four LO phases at the switch gates and biases them at v_lo insi
 
 The bench's driver holds the two timing rows itself: the rows lo_q_width and lo_q_skew run it into the core's switches over 10 mismatch seeds at every corner. What it gives at the gate, and what it draws from its supply, in the chain runs of the sign-off run named under Results:
 
-LO_TABLE
+| Corner | LO supply | Swing at the gate | Off level below x + V_th | Peak gate to bulk | LO supply current |
+|---|---|---|---|---|---|
+| tt | 1.20 V | 0.504 of the supply, 0.605 V pp | 0.234 V | 1.235 V | 7.30 mA |
+| slow | 1.08 V | 0.552, 0.596 V pp | 0.224 V | 1.263 V | 6.84 mA |
+| slow_hot | 1.08 V | 0.542, 0.586 V pp | 0.238 V | 1.250 V | 6.74 mA |
+| fast | 1.32 V | 0.455, 0.600 V pp | 0.230 V | 1.191 V | 7.81 mA |
+
+The LO supply current is the driver's whole draw at 2.43 GHz, four phases, from the LO chain's supply, not from vdd. The stack current follows the replica's: it is 1.060, 1.087, 1.063 and 1.036 times sixteen times the replica's current at tt, slow, slow_hot and fast (3.00, 2.38, 2.65 and 3.83 mA in the stack; the chain prints i_stack_ma and i_replica16_ma). The replica holds its switch on while the core's switches run with the LO; which device carries the 4 to 9 % was not measured.
 
 Each picosecond of extra Q width moves the I/Q gain by -0.10 dB and the phase by 0.13 degree, and each picosecond of Q delay moves the phase by 0.48 degree (chain runs at tt on the extracted core, design of commit d29f20b, in the design notes under "LO driver"). The budget takes about a third of each I/Q row's limit. These sensitivities were not measured again on the present switches and LO drive.
 
@@ -119,13 +126,14 @@ Other targets:
 | `make layout` | draws the core into `build/rx_core.gds` |
 | `make extract` | draws and extracts the core, merges the fingers back into the schematic's devices (`build/rx_core.reduced.spice`), and prints the capacitance kept against Magic's |
 | `make fingers` | the LNA device's gate capacitance with its fingers merged and one by one, once, outside CI |
-| `make signoff` | every configuration in `signoff/`, as CI runs it |
+| `make signoff` | the whole sign-off: every configuration in `signoff/`, side by side (about two hours on 8 cores) |
+| `make ci` | what CI runs: the drawn core's whole sign-off, the receiver's lock check and every row of every receiver bench at every corner without mismatch samples |
 | `make crossings` | the crossings of the ranges that the corners leave out, once, outside CI (figures in the design notes under "Crossings") |
 | `make plots` | installs matplotlib and draws the datasheet's plots from the sign-off run in `build/signoff/rx` |
 | `make kit-lvs` | the kit's own KLayout LVS deck on the drawn core, once, outside CI |
 | `make picture` | `doc/rx_core.png` from the drawn core |
 
-`.ci/run` installs what it uses, prints the open items, runs `make test`, `make extract` and then the whole sign-off.
+`.ci/run` installs what it uses, prints the open items, and runs `make test` and `make ci`. The whole sign-off takes about two hours on 8 cores, more than CI may take, so `make ci` runs the drawn core's whole sign-off, the receiver's lock check and every row of every receiver bench at every corner without the mismatch samples, side by side; the mismatch rows and the receiver's planted faults are judged only by `make signoff`, outside CI (ci_time in `signoff/pending`).
 
 The receiver has no logic, because gain and lob1:0 are static pins, so there is no logic bench, reset test or digital flow.
 

@@ -32,7 +32,7 @@ The 0.35 nH of L_s is the whole inductance from the LNA's source to the ground t
 
 ## Results
 
-Every figure below comes from `make ci` as `.ci/run` runs it, on commit 65989fc in a clean clone with an empty HOME (2026-12-24, 8 cores): every row of every receiver bench at the four corners without mismatch samples. In every run the core (lna, mixer_iq and tia_cg) is the drawn layout, extracted by Magic and reduced by `make extract`, with the kit's layout allowance (pre_layout=1) on every merged device, and the inductors, the bias, the replica and the loops are their schematics. The sign-off's own lines call the rows "met on the schematic", although the netlist that each run simulated holds the extracted core. The mismatch rows of the chain come from the whole sign-off run of commit 29588c4 (`.ci/run` of that commit in a clean clone, the same circuit and chain bench), which was stopped once it was clear that it would not end within CI's time; psrr_mismatch and the receiver's planted faults were not run on this design (see ci_time in `signoff/pending`). Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs), slow_hot (ss, 1.08 V, 85 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
+Every figure below comes from `make ci` as `.ci/run` runs it, on commit 65989fc in a clean clone with an empty HOME (2026-12-24, 8 cores): every row of every receiver bench at the four corners without mismatch samples. In that run every row was met except model_gain, the real-number model's gain against the transistors', which reads 1.148 dB at slow_hot against 1 dB and is listed in `signoff/pending`; the model bench has since left `make ci`. In every run the core (lna, mixer_iq and tia_cg) is the drawn layout, extracted by Magic and reduced by `make extract`, with the kit's layout allowance (pre_layout=1) on every merged device, and the inductors, the bias, the replica and the loops are their schematics. The sign-off's own lines call the rows "met on the schematic", although the netlist that each run simulated holds the extracted core. The mismatch rows of the chain come from the whole sign-off run of commit 29588c4 (`.ci/run` of that commit in a clean clone, the same circuit and chain bench), which was stopped once it was clear that it would not end within CI's time; psrr_mismatch and the receiver's planted faults were not run on this design (see ci_time in `signoff/pending`). Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs), slow_hot (ss, 1.08 V, 85 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
 
 | Row | Limit | Typical | Worst (corner) | Status |
 |---|---|---|---|---|
@@ -133,7 +133,7 @@ Other targets:
 | `make kit-lvs` | the kit's own KLayout LVS deck on the drawn core, once, outside CI |
 | `make picture` | `doc/rx_core.png` from the drawn core |
 
-`.ci/run` installs what it uses, prints the open items, and runs `make test` and `make ci`. The whole sign-off takes about two hours on 8 cores, more than CI may take, so `make ci` runs the drawn core's whole sign-off, the receiver's lock check and every row of every receiver bench at every corner without the mismatch samples, side by side; the mismatch rows and the receiver's planted faults are judged only by `make signoff`, outside CI (ci_time in `signoff/pending`).
+`.ci/run` installs what it uses, prints the open items, and runs `make test` and `make ci`. The whole sign-off takes about two hours on 8 cores, more than CI may take, so `make ci` runs the drawn core's whole sign-off, the receiver's lock check and every row of the receiver's transistor benches at every corner without the mismatch samples, side by side (50 minutes in the `.ci/run` of commit 65989fc); the mismatch rows, the model's rows and the receiver's planted faults are judged only by `make signoff`, outside CI (ci_time in `signoff/pending`).
 
 The receiver has no logic, because gain and lob1:0 are static pins, so there is no logic bench, reset test or digital flow.
 

@@ -8,7 +8,7 @@ Sumstack supply rejection: eight ripple tones from 1 to 20 MHz on vdd, LO runnin
 * idle for that time, because an idle LO costs the solver little, and then runs for 300 ns before
 * the window opens. The measure checks that v_lo has settled. On the present LO drive v_lo settles
 * from the LO's start with a time constant near 60 ns: after 100 ns it was still 1.6 mV off at tt
-* and 2.9 mV at slow_hot, and the measure refused every run (run of commit 29588c4).
+* and 2.9 mV at slow_hot, and the measure refused each of the eight runs that ended (run of commit 29588c4).
 .param idle=300n settle=300n window_start={idle+settle} window_stop={idle+settle+1u}
 
 * tones in series with the rail

@@ -231,8 +231,8 @@ The design as of commit 80e9345 was read again, netlist by netlist and bench by 
      - ``make crossings``
    * - the pending item ci_time held CI to a 2-core budget, while CI has 100 minutes on 8 cores; and on the present design the receiver's whole sign-off comes to about 930 CPU minutes (the chain's window doubled, 20 psrr runs of 20 to 28 minutes), near CI's hard limit of 120 minutes
      - serious
-     - not mended: ``.ci/run`` runs ``make ci`` (the drawn core's whole sign-off, the receiver's lock check and every row of every receiver bench at every corner without mismatch samples, side by side), and the mismatch rows and the receiver's planted faults run only in ``make signoff``; the benches are to be made leaner before the whole sign-off returns to CI
-     - the README's CPU table from the sign-off run
+     - not mended: ``.ci/run`` runs ``make ci`` (the drawn core's whole sign-off, the receiver's lock check and every row of the receiver's transistor benches at every corner without mismatch samples, side by side), and the mismatch rows, the model's rows and the receiver's planted faults run only in ``make signoff``; the benches are to be made leaner before the whole sign-off returns to CI
+     - ci_time in ``signoff/pending``
    * - every bench returns L_s to an ideal ground, while each 0.1 nH of return adds about 13 ohm to the input's real part
      - minor
      - the README's port table and its note say that L_s includes the ground return and what a longer return costs

@@ -288,7 +288,7 @@ Sign-off CPU time
 
    The sign-off therefore keeps gear integration at reltol = 1e-4 in every bench, and psrr's 19 runs took 489 of the 641 CPU minutes of the .ci/run of commit d29f20b.
 
-   On the design of commit d90c05f, with the chain's window at 100 to 300 ns for the tone fit with a ramp, the extracted devices with the kit's layout allowance and the slow_hot corner in the locked limits, the whole sign-off no longer fits CI. In the ``.ci/run`` of commit 29588c4 in a clean clone (2026-12-24, 8 cores, nothing else running for its first hour) the chain's 28 runs of the locked rows took 376 to 862 s each and 254 minutes in all, and psrr's runs 1177 to 1700 s each, and the runs had reached only psrr's ninth run at 60 minutes. By those times the whole comes to about 930 CPU minutes, near CI's hard limit of 120 minutes on 8 cores. That run was let go on at the lowest priority so that its figures could be read, and CI now runs ``make ci`` in its place: the drawn core's whole sign-off, the receiver's lock check and every row of every receiver bench at every corner without mismatch samples. The mismatch rows and the receiver's planted faults are judged only by ``make signoff``, which is listed as ci_time in ``signoff/pending``.
+   On the design of commit d90c05f, with the chain's window at 100 to 300 ns for the tone fit with a ramp, the extracted devices with the kit's layout allowance and the slow_hot corner in the locked limits, the whole sign-off no longer fits CI. In the ``.ci/run`` of commit 29588c4 in a clean clone (2026-12-24, 8 cores, nothing else running for its first hour) the chain's 28 runs of the locked rows took 376 to 862 s each and 254 minutes in all, and psrr's runs 1177 to 1700 s each, and the runs had reached only psrr's ninth run at 60 minutes. By those times the whole comes to about 930 CPU minutes, near CI's hard limit of 120 minutes on 8 cores. That run was let go on at the lowest priority so that its figures could be read, and CI now runs ``make ci`` in its place: the drawn core's whole sign-off, the receiver's lock check and every row of the receiver's transistor benches at every corner without mismatch samples. The mismatch rows, the model's rows and the receiver's planted faults are judged only by ``make signoff``, which is listed as ci_time in ``signoff/pending``.
 
 Resistor noise temperature
    In ngspice-45 an instance temp= on a resistor makes about 27 K too much noise (dtemp is correct). The noise deck writes the circuit temperature and the script rescales the source noise to 290 K.

@@ -32,7 +32,7 @@ The 0.35 nH of L_s is the whole inductance from the LNA's source to the ground t
 
 ## Results
 
-Every figure below comes from `make ci` as `.ci/run` runs it, on commit 65989fc in a clean clone with an empty HOME (2026-12-24, 8 cores): every row of every receiver bench at the four corners without mismatch samples. In that run every row was met except model_gain, the real-number model's gain against the transistors', which reads 1.148 dB at slow_hot against 1 dB and is listed in `signoff/pending`; the model bench has since left `make ci`. In every run the core (lna, mixer_iq and tia_cg) is the drawn layout, extracted by Magic and reduced by `make extract`, with the kit's layout allowance (pre_layout=1) on every merged device, and the inductors, the bias, the replica and the loops are their schematics. The sign-off's own lines call the rows "met on the schematic", although the netlist that each run simulated holds the extracted core. The mismatch rows of the chain come from the whole sign-off run of commit 29588c4 (`.ci/run` of that commit in a clean clone, the same circuit and chain bench), which was stopped once it was clear that it would not end within CI's time; psrr_mismatch and the receiver's planted faults were not run on this design (see ci_time in `signoff/pending`). Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs), slow_hot (ss, 1.08 V, 85 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
+The figures of this section's text and of the LO input table come from `make ci` as `.ci/run` ran it on commit 65989fc, in a clean clone with an empty HOME (2026-12-24, 8 cores): every row of every receiver bench, the model's included, at the four corners without mismatch samples. In that run every row was met except model_gain, the real-number model's gain against the transistors', which reads 1.148 dB at slow_hot against 1 dB and is listed in `signoff/pending`; the model bench has since left `make ci`. In every run the core (lna, mixer_iq and tia_cg) is the drawn layout, extracted by Magic and reduced by `make extract`, with the kit's layout allowance (pre_layout=1) on every merged device, and the inductors, the bias, the replica and the loops are their schematics. The sign-off's own lines call the rows "met on the schematic", although the netlist that each run simulated holds the extracted core. The mismatch rows of the chain come from the whole sign-off run of commit 29588c4 (`.ci/run` of that commit in a clean clone, the same circuit and chain bench), which was stopped once it was clear that it would not end within CI's time; psrr_mismatch and the receiver's planted faults were not run on this design (see ci_time in `signoff/pending`). Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs), slow_hot (ss, 1.08 V, 85 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
 
 The table below still holds the figures of the sign-off run of commit 29ba1cf, on an earlier design, and is yet to be redrawn. The worst figures of `make ci` on commit 65989fc are: chain_tt 23.83 dB, least gain 23.09 dB (slow), iq_gain 0.0084 dB (slow), iq_phase 0.142 deg (slow_hot), s11 -18.45 dB (slow_hot), nf 5.14 dB (fast), compression -0.369 dB (tt), psrr 63.8 dB (fast), power 5.04 mW (fast), startup 1.34 us (slow), stability 86.7 deg (slow), bias_settled 1.14 mV and bias_settled_ripple 1.94 mV (slow_hot), model_gain 1.148 dB (slow_hot, missed).
 

@@ -52,7 +52,7 @@ The pins are those of the subcircuit ``rx_frontend`` in its SPICE netlist.
      - the LO phases at 0, 90, 180 and 270 degrees, each through its own series capacitor (see `LO input`_)
    * - if_ip, if_in
      - output
-     - common mode 0.85 to 0.93 V over the corners (vdd - 0.30 V at the typical corner)
+     - common mode 0.85 to 0.93 V at tt, slow and fast, and lower at slow_hot (vdd - 0.30 V at the typical corner)
      - differential I output, to the next stage's input of about 1 pF
    * - if_qp, if_qn
      - output
@@ -117,7 +117,7 @@ The LO phases enter at the switch gates, which are biased at v_lo inside the IP,
    * - skew of the Q pulses against the I pulses
      - at most 2 ps (3 sigma)
 
-Each picosecond of extra Q pulse width moves the I/Q gain by -0.10 dB and the I/Q phase by 0.13 degree, and each picosecond of Q delay moves the phase by 0.48 degree. These sensitivities come from two chain runs at tt on the extracted core of commit d29f20b, as recorded in the design notes under "LO driver". The width and skew budget takes about a third of each I/Q limit and leaves the rest to the core's own mismatch.
+Each picosecond of extra Q pulse width moves the I/Q gain by -0.10 dB and the I/Q phase by 0.13 degree, and each picosecond of Q delay moves the phase by 0.48 degree. These sensitivities come from two chain runs at tt on the extracted core of commit d29f20b, as recorded in the design notes under "LO driver". The width and skew budget's share of each I/Q limit on the present design is not known.
 
 The swing at the gate depends on the LO chain's supply and on the process. In ``signoff sim`` chain runs without mismatch on the design of commit 817035e the testbench's driver gave 0.60 V pp at the typical corner, 0.39 V pp at the slow corner (1.08 V) and 0.61 V pp at the fast corner (1.32 V), taken from the highest and lowest level of lo_ip over the measurement window, so the ratio of 0.50 in the requirement is that of the typical corner, and the slow and fast corners gave 0.36 and 0.47. The width and skew sensitivities above were measured before the switches were doubled and were not measured again. The peak gate voltage must stay at or below 1.5 V (see `Electrical characteristics`_), so a larger swing than the requirement must not be used.
 
@@ -192,7 +192,7 @@ Extracted core, sign-off run of commit 6b90bf9. The chain runs take a -60 dBm to
      - -0.09
      - within ±3
      - deg
-   * - S11, worst from 2.40 to 2.48 GHz
+   * - S11, worst from 2.40 to 2.48 GHz, with the LO held in one state and the IF ports tied (with the LO running the input match is worse, most at the top of the band, and is not given here)
      - -20.84
      - -17.18
      - -14.70

@@ -24,7 +24,7 @@ The LNA is an inductively degenerated common-source stage matched to 50 ohm. Its
 | vss | supply | ground, and the return of the LNA's source inductor L_s |
 | rf_in | input | single-ended 50 ohm RF input, DC-blocked inside |
 | lo_ip, lo_qp, lo_in, lo_qn | input | switch gates at 0, 90, 180 and 270 degrees, biased inside, driven through series capacitors |
-| if_ip, if_in, if_qp, if_qn | output | differential I and Q IF, common mode 0.85 to 0.93 V over the corners |
+| if_ip, if_in, if_qp, if_qn | output | differential I and Q IF, common mode 0.85 to 0.93 V at tt, slow and fast, and lower at slow_hot |
 | gain | static input | 1 gives the full gain, 0 halves R_L |
 | lob1, lob0 | static input | LO bias step, both low for nominal |
 
@@ -34,7 +34,7 @@ The 0.35 nH of L_s is the whole inductance from the LNA's source to the ground t
 
 The figures of this section's text and of the LO input table come from `make ci` as `.ci/run` ran it on commit 65989fc, in a clean clone with an empty HOME (2026-12-24, 8 cores): every row of every receiver bench, the model's included, at the four corners without mismatch samples. In that run every row was met except model_gain, the real-number model's gain against the transistors', which reads 1.148 dB at slow_hot against 1 dB and is listed in `signoff/pending`; the model bench has since left `make ci`. In every run the core (lna, mixer_iq and tia_cg) is the drawn layout, extracted by Magic and reduced by `make extract`, with the kit's layout allowance (pre_layout=1) on every merged device, and the inductors, the bias, the replica and the loops are their schematics. The sign-off's own lines call the rows "met on the schematic", although the netlist that each run simulated holds the extracted core. The mismatch rows of the chain come from the whole sign-off run of commit 29588c4 (`.ci/run` of that commit in a clean clone, the same circuit and chain bench), which was stopped once it was clear that it would not end within CI's time; psrr_mismatch and the receiver's planted faults were not run on this design (see ci_time in `signoff/pending`). Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs), slow_hot (ss, 1.08 V, 85 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
 
-The table below still holds the figures of the sign-off run of commit 29ba1cf, on an earlier design, and is yet to be redrawn. The worst figures of `make ci` on commit 65989fc are: chain_tt 23.83 dB, least gain 23.09 dB (slow), iq_gain 0.0084 dB (slow), iq_phase 0.142 deg (slow_hot), s11 -18.45 dB (slow_hot), nf 5.14 dB (fast), compression -0.369 dB (tt), psrr 63.8 dB (fast), power 5.04 mW (fast), startup 1.34 us (slow), stability 86.7 deg (slow), bias_settled 1.14 mV and bias_settled_ripple 1.94 mV (slow_hot), model_gain 1.148 dB (slow_hot, missed).
+The table below still holds the figures of the sign-off run of commit 29ba1cf, on an earlier design, and is yet to be redrawn. The worst figures of `make ci` on commit 65989fc are: chain_tt 23.83 dB, least gain 23.09 dB (slow), iq_gain 0.0084 dB (slow), iq_phase 0.142 deg (slow_hot), s11 -18.45 dB (slow_hot, LO held and IF ports tied, as the table's row says), nf 5.14 dB (fast), compression -0.369 dB (tt), psrr 63.8 dB (fast), power 5.04 mW (fast), startup 1.34 us (slow), stability 86.7 deg (slow), bias_settled 1.14 mV and bias_settled_ripple 1.94 mV (slow_hot), model_gain 1.148 dB (slow_hot, missed).
 
 | Row | Limit | Typical | Worst (corner) | Status |
 |---|---|---|---|---|
@@ -48,7 +48,7 @@ The table below still holds the figures of the sign-off run of commit 29ba1cf, o
 | ripple_iq_gain, ripple_iq_phase | ±0.5 dB, ±3 deg | 0.006 dB, -0.005 deg | -0.027 dB (slow), -0.031 deg (fast) | met |
 | ripple_spur | ≤ -20 dBc | -55.2 dBc | -48.5 dBc (slow) | met |
 | ripple_spur_mismatch, 10 samples at tt and slow | ≤ -20 dBc | | -41.1 dBc (slow, sample 9) | met, 21.1 dB margin |
-| s11, worst from 2.40 to 2.48 GHz | ≤ -9 dB | -16.1 dB | -13.9 dB (fast) | met |
+| s11, worst from 2.40 to 2.48 GHz, with the LO held in one state and the IF ports tied (with the LO running the input match is worse, most at the top of the band, and is not given here) | ≤ -9 dB | -16.1 dB | -13.9 dB (fast) | met |
 | nf, DSB noise figure (an estimate from .noise) | ≤ 12 dB | 4.2 dB | 5.1 dB (fast) | met |
 | nf_stretch | ≤ 9 dB | 4.2 dB | 5.1 dB (fast) | met (stretch) |
 | compression, gain change at -28 dBm against the source | ±1 dB | -0.16 dB | -0.69 dB (slow) | met, 0.31 dB margin |
@@ -107,7 +107,7 @@ The bench's driver holds the two timing rows itself: the rows lo_q_width and lo_
 
 The LO supply current is the driver's whole draw at 2.43 GHz, four phases, from the LO chain's supply, not from vdd. The stack current follows the replica's: it is 1.060, 1.087, 1.063 and 1.036 times sixteen times the replica's current at tt, slow, slow_hot and fast (3.00, 2.38, 2.65 and 3.83 mA in the stack; the chain prints i_stack_ma and i_replica16_ma). The replica holds its switch on while the core's switches run with the LO; which device carries the 4 to 9 % was not measured.
 
-Each picosecond of extra Q width moves the I/Q gain by -0.10 dB and the phase by 0.13 degree, and each picosecond of Q delay moves the phase by 0.48 degree (chain runs at tt on the extracted core, design of commit d29f20b, in the design notes under "LO driver"). The budget takes about a third of each I/Q row's limit. These sensitivities were not measured again on the present switches and LO drive.
+Each picosecond of extra Q width moves the I/Q gain by -0.10 dB and the phase by 0.13 degree, and each picosecond of Q delay moves the phase by 0.48 degree (chain runs at tt on the extracted core, design of commit d29f20b, in the design notes under "LO driver"). The budget's share of each I/Q row's limit on the present design is not known. These sensitivities were not measured again on the present switches and LO drive.
 
 ## Sign-off
 

@@ -237,7 +237,7 @@ The design as of commit 80e9345 was read again, netlist by netlist and bench by 
      - minor
      - the README's port table and its note say that L_s includes the ground return and what a longer return costs
      - the README
-   * - S11 given without its held LO, the IF common mode without slow_hot, and the LO budget's share of the I/Q rows from an earlier design
+   * - S11 given without saying the LO was held, the IF common mode without slow_hot, and the LO budget's share of the I/Q rows from an earlier design
      - minor
      - each stated with its condition, or as not known
      - README, datasheet
